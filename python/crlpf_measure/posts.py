@@ -1,0 +1,135 @@
+"""Figures of the whole-filter benches, computed from their raw files."""
+
+import re
+
+import numpy as np
+
+from . import cmfb, reject, stages
+from .rawfile import read_raw, vector
+from .stages import MeasurementError
+
+ROTATION = 6
+
+
+def _differential(data, positive, negative):
+    return vector(data, positive) - vector(data, negative)
+
+
+def _phase_ends(data, vdd):
+    return stages.rising_edges(vector(data, "time"), vector(data, "v(clk)"), vdd / 2)
+
+
+def _window_mean(time, values, start, stop):
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2 or time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"the record does not cover {start:.4g} to {stop:.4g} s")
+    return float(np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def step(raw_path, vdd, step_time, record, nodes):
+    """Stage fit, gain, bandwidth and supply power of the step bench.
+
+    nodes lists the (positive, negative) vectors of x_0 (integrating node)
+    to x_4 (output).
+    """
+    data = read_raw(raw_path)
+    time = vector(data, "time")
+    edges = _phase_ends(data, vdd)
+    before = edges[(edges < step_time)][-ROTATION:]
+    after = edges[(edges > step_time) & (edges <= step_time + record)]
+    if len(before) < ROTATION or len(after) < 60:
+        raise MeasurementError("the record holds too few phases around the step")
+
+    def sampled(positive, negative):
+        values = _differential(data, positive, negative)
+        base = np.mean(stages.sample(time, values, before))
+        return stages.sample(time, values, after) - base
+
+    records = [sampled(*pair) for pair in nodes]
+    input_step = float(np.median(sampled("v(inp)", "v(inn)")[:20]))
+    figures = stages.step_figures(records, input_step)
+
+    current = -vector(data, "i(vdd)")
+    figures["power_mw"] = 1e3 * vdd * _window_mean(
+        time, current, step_time - 20 * ROTATION * stages.PHASE_SECONDS, step_time)
+    figures["input_step_mv"] = 1e3 * input_step
+    return figures
+
+
+def common_mode(raw_path, vdd, settle_time, step_time, record, sense):
+    """Output common-mode error at settle_time and the CMFB phase margin."""
+    data = read_raw(raw_path)
+    time = vector(data, "time")
+    output = 0.5 * (vector(data, "v(outp)") + vector(data, "v(outn)"))
+    offset = _window_mean(time, output, settle_time,
+                          settle_time + ROTATION * stages.PHASE_SECONDS) - vdd / 2
+
+    edges = _phase_ends(data, vdd)
+    after = edges[(edges > step_time) & (edges <= step_time + record)]
+    sensed = 0.5 * (vector(data, sense[0]) + vector(data, sense[1]))
+    natural, damping = cmfb.second_order_fit(stages.sample(time, sensed, after[1:]),
+                                             stages.PHASE_SECONDS)
+    return {
+        "cm_offset_mv": 1e3 * offset,
+        "cm_error_mv": 1e3 * abs(offset),
+        "cm_natural_mhz": natural / (2 * np.pi * 1e6),
+        "cm_damping": damping,
+        "pm_deg": cmfb.phase_margin_deg(damping),
+    }
+
+
+def rejection(raw_tone, raw_null, vdd, step_time, step_amplitude, tone_start,
+              tone_amplitude, frequency, periods=6, settle=2e-6):
+    """Rejection of the tone against the settled step, with a null run."""
+    amplitudes = []
+    levels = []
+    for path in (raw_tone, raw_null):
+        data = read_raw(path)
+        time = vector(data, "time")
+        edges = _phase_ends(data, vdd)
+        output = _differential(data, "v(outp)", "v(outn)")
+        samples = stages.sample(time, output, edges)
+        base = np.mean(samples[(edges < step_time)][-ROTATION:])
+        offset, _, amplitude = reject.tone_fit(edges, samples - base, frequency,
+                                               tone_start + settle, periods)
+        levels.append(offset)
+        amplitudes.append(amplitude)
+    null_db = 20 * np.log10(amplitudes[0] / max(amplitudes[1], 1e-30))
+    if null_db < 20:
+        raise MeasurementError(f"the null run reads only {null_db:.1f} dB below the tone")
+    return {
+        "rejection_db": reject.rejection_db(levels[0], step_amplitude, amplitudes[0], tone_amplitude),
+        "null_db": float(null_db),
+        "tone_output_uv": 1e6 * amplitudes[0],
+        "step_level_mv": 1e3 * levels[0],
+    }
+
+
+def read_spectrum(path):
+    """Two columns, frequency and density, as ngspice's wrdata writes them."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+            if len(values) < 2:
+                raise MeasurementError(f"{path}:{number}: fewer than two columns")
+            rows.append(values[:2])
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: no spectrum")
+    table = np.array(rows)
+    return table[:, 0], table[:, 1]
+
+
+def cpu_seconds(log_path):
+    """Total CPU time that ngspice reports in its log."""
+    with open(log_path, errors="replace") as handle:
+        found = re.findall(r"Total CPU time \(seconds\) = ([0-9.eE+-]+)", handle.read())
+    if not found:
+        raise MeasurementError(f"{log_path}: ngspice reported no CPU time")
+    return float(found[-1])
