@@ -32,7 +32,10 @@ def step(raw_path, vdd, step_time, record, nodes):
     nodes lists the (positive, negative) vectors of x_0 (integrating node)
     to x_4 (output).
     """
-    data = read_raw(raw_path)
+    return step_from_data(read_raw(raw_path), vdd, step_time, record, nodes)
+
+
+def step_from_data(data, vdd, step_time, record, nodes):
     time = vector(data, "time")
     edges = _phase_ends(data, vdd)
     before = edges[(edges < step_time)][-ROTATION:]
@@ -56,13 +59,39 @@ def step(raw_path, vdd, step_time, record, nodes):
     return figures
 
 
-def common_mode(raw_path, vdd, settle_time, step_time, record, sense):
-    """Output common-mode error at settle_time and the CMFB phase margin."""
-    data = read_raw(raw_path)
+def common_mode_error(data, vdd, settle_time):
+    """Output common mode less vdd/2, averaged over one rotation from settle_time."""
     time = vector(data, "time")
     output = 0.5 * (vector(data, "v(outp)") + vector(data, "v(outn)"))
-    offset = _window_mean(time, output, settle_time,
-                          settle_time + ROTATION * stages.PHASE_SECONDS) - vdd / 2
+    return _window_mean(time, output, settle_time,
+                        settle_time + ROTATION * stages.PHASE_SECONDS) - vdd / 2
+
+
+def falling_edges(time, values, threshold):
+    below = values < threshold
+    indices = np.nonzero(~below[:-1] & below[1:])[0]
+    t0, t1 = time[indices], time[indices + 1]
+    v0, v1 = values[indices], values[indices + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def bias_error_at_hold_fall(data, vdd, pairs, after=0.0):
+    """Largest |gate - bias| when hold first falls after the given time, in volts."""
+    time = vector(data, "time")
+    falls = falling_edges(time, vector(data, "v(xdut.hold)"), vdd / 2)
+    falls = falls[falls > after]
+    if len(falls) == 0:
+        raise MeasurementError(f"hold never falls after {after:.4g} s")
+    instant = falls[:1]
+    errors = [abs(stages.sample(time, vector(data, gate) - vector(data, bias), instant)[0])
+              for gate, bias in pairs]
+    return float(max(errors)), float(instant[0])
+
+
+def common_mode(data, vdd, settle_time, step_time, record, sense):
+    """Output common-mode error at settle_time and the CMFB phase margin."""
+    time = vector(data, "time")
+    offset = common_mode_error(data, vdd, settle_time)
 
     edges = _phase_ends(data, vdd)
     after = edges[(edges > step_time) & (edges <= step_time + record)]
@@ -126,10 +155,10 @@ def read_spectrum(path):
     return table[:, 0], table[:, 1]
 
 
-def cpu_seconds(log_path):
-    """Total CPU time that ngspice reports in its log."""
+def printed(log_path, name):
+    """Last value that the deck printed as 'name = number' in its log."""
     with open(log_path, errors="replace") as handle:
-        found = re.findall(r"Total CPU time \(seconds\) = ([0-9.eE+-]+)", handle.read())
+        found = re.findall(rf"^{re.escape(name)} = ([0-9.eE+-]+)\s*$", handle.read(), flags=re.M)
     if not found:
-        raise MeasurementError(f"{log_path}: ngspice reported no CPU time")
+        raise MeasurementError(f"{log_path}: the deck printed no {name}")
     return float(found[-1])

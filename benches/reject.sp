@@ -1,0 +1,23 @@
+crlpf rejection at 6 MHz
+.include $ROOT/benches/fixture.spice
+ven en_drive 0 pwl(0 0 102.4n 0 102.6n {vdd})
+.options reltol=1e-5
+.param tone=0.1
+
+* 50 mV step once hold falls, then a 200 mVpp differential 6 MHz tone
+vstepp stepp cm_drive pwl(0 0 1.1025u 0 1.1035u 25m)
+vstepn stepn cm_drive pwl(0 0 1.1025u 0 1.1035u -25m)
+vtonep drivep stepp sin(0 {tone/2} 6meg 1.1025u)
+vtonen driven stepn sin(0 {-tone/2} 6meg 1.1025u)
+
+.tran 100p 4.11u 0 uic
+.control
+save v(clk) v(outp) v(outn)
+run
+write tone.raw v(clk) v(outp) v(outn)
+alterparam tone=0
+reset
+run
+write null.raw v(clk) v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,145 @@
+.subckt crlpf_rotor vdd vss g h1 h2 h3 h4 vcm ph0 ph1 ph2 ph3 ph4 ph5 ph0_b ph1_b ph2_b ph3_b ph4_b ph5_b
+
+* cr0, four units each, one instance per unit for mismatch
+xc0a cr0 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1  $ 0.40 pF unit, 1.7 pF with switches and wire
+xc0b cr0 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc0c cr0 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc0d cr0 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+c0w cr0 vss 30f  $ wire estimate
+
+* cr1
+xc1a cr1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc1b cr1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc1c cr1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc1d cr1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+c1w cr1 vss 30f  $ wire estimate
+
+* cr2
+xc2a cr2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc2b cr2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc2c cr2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc2d cr2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+c2w cr2 vss 30f  $ wire estimate
+
+* cr3
+xc3a cr3 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc3b cr3 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc3c cr3 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc3d cr3 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+c3w cr3 vss 30f  $ wire estimate
+
+* cr4
+xc4a cr4 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc4b cr4 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc4c cr4 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc4d cr4 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+c4w cr4 vss 30f  $ wire estimate
+
+* cr5
+xc5a cr5 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc5b cr5 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc5c cr5 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc5d cr5 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+c5w cr5 vss 30f  $ wire estimate
+
+* switch matrix, tg(j, position) in phase (position + j) mod 6
+xn00 cr0 ph0 g vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 430 ohm at mid-rail, ss_cold
+xp00 cr0 ph0_b g vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ equal width, little help at mid-rail
+xn01 cr0 ph1 h1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp01 cr0 ph1_b h1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn02 cr0 ph2 h2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp02 cr0 ph2_b h2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn03 cr0 ph3 h3 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp03 cr0 ph3_b h3 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn04 cr0 ph4 h4 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp04 cr0 ph4_b h4 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn05 cr0 ph5 vcm vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp05 cr0 ph5_b vcm vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+xn10 cr1 ph1 g vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp10 cr1 ph1_b g vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn11 cr1 ph2 h1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp11 cr1 ph2_b h1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn12 cr1 ph3 h2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp12 cr1 ph3_b h2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn13 cr1 ph4 h3 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp13 cr1 ph4_b h3 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn14 cr1 ph5 h4 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp14 cr1 ph5_b h4 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn15 cr1 ph0 vcm vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp15 cr1 ph0_b vcm vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+xn20 cr2 ph2 g vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp20 cr2 ph2_b g vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn21 cr2 ph3 h1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp21 cr2 ph3_b h1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn22 cr2 ph4 h2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp22 cr2 ph4_b h2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn23 cr2 ph5 h3 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp23 cr2 ph5_b h3 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn24 cr2 ph0 h4 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp24 cr2 ph0_b h4 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn25 cr2 ph1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp25 cr2 ph1_b vcm vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+xn30 cr3 ph3 g vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp30 cr3 ph3_b g vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn31 cr3 ph4 h1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp31 cr3 ph4_b h1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn32 cr3 ph5 h2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp32 cr3 ph5_b h2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn33 cr3 ph0 h3 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp33 cr3 ph0_b h3 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn34 cr3 ph1 h4 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp34 cr3 ph1_b h4 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn35 cr3 ph2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp35 cr3 ph2_b vcm vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+xn40 cr4 ph4 g vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp40 cr4 ph4_b g vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn41 cr4 ph5 h1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp41 cr4 ph5_b h1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn42 cr4 ph0 h2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp42 cr4 ph0_b h2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn43 cr4 ph1 h3 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp43 cr4 ph1_b h3 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn44 cr4 ph2 h4 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp44 cr4 ph2_b h4 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn45 cr4 ph3 vcm vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp45 cr4 ph3_b vcm vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+xn50 cr5 ph5 g vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp50 cr5 ph5_b g vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn51 cr5 ph0 h1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp51 cr5 ph0_b h1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn52 cr5 ph1 h2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp52 cr5 ph1_b h2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn53 cr5 ph2 h3 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp53 cr5 ph2_b h3 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn54 cr5 ph3 h4 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp54 cr5 ph3_b h4 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xn55 cr5 ph4 vcm vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp55 cr5 ph4_b vcm vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* phase lines across the switch rows
+cw0 ph0 vss 30f  $ wire estimate
+cw0b ph0_b vss 30f  $ wire estimate
+cw1 ph1 vss 30f  $ wire estimate
+cw1b ph1_b vss 30f  $ wire estimate
+cw2 ph2 vss 30f  $ wire estimate
+cw2b ph2_b vss 30f  $ wire estimate
+cw3 ph3 vss 30f  $ wire estimate
+cw3b ph3_b vss 30f  $ wire estimate
+cw4 ph4 vss 30f  $ wire estimate
+cw4b ph4_b vss 30f  $ wire estimate
+cw5 ph5 vss 30f  $ wire estimate
+cw5b ph5_b vss 30f  $ wire estimate
+
+* signal nets to the history array
+cwg g vss 25f  $ wire estimate
+cwh1 h1 vss 25f  $ wire estimate
+cwh2 h2 vss 25f  $ wire estimate
+cwh3 h3 vss 25f  $ wire estimate
+cwh4 h4 vss 25f  $ wire estimate
+cwvcm vcm vss 25f  $ wire estimate
+.ends crlpf_rotor
