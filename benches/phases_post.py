@@ -30,7 +30,10 @@ def read_thresholds(log_path):
 def read_table(path):
     with open(path) as handle:
         header = handle.readline().split()
-        data = np.loadtxt(handle)
+        try:
+            data = np.loadtxt(handle)
+        except ValueError as error:
+            fail(f"{path} is truncated or malformed ({error})")
     if data.ndim != 2 or data.shape[1] != len(header) or data.shape[0] < 1000:
         fail(f"{path} is truncated or malformed")
     return {name: data[:, i] for i, name in enumerate(header)}
@@ -109,10 +112,15 @@ def main():
             if other != k:
                 overlap = max(overlap, min(end, other_end) - other_begin)
 
-    # gaps between consecutive phases while the ring runs
-    gaps = [b[0] - a[1] for a, b in zip(spans, spans[1:]) if b[0] - a[1] < PERIOD / 2]
-    if not gaps:
-        fail("no phase transitions found")
+    # gaps between consecutive phases while the ring runs, apart from reload and preset jumps
+    gaps, jumps = [], []
+    for first, second in zip(spans, spans[1:]):
+        gap = second[0] - first[1]
+        if gap >= PERIOD / 2:
+            continue
+        (gaps if second[2] == (first[2] + 1) % 6 else jumps).append(gap)
+    if not gaps or not jumps:
+        fail(f"{len(gaps)} rotation and {len(jumps)} jump transitions found")
 
     # order against the q pattern
     q_order = []
@@ -137,7 +145,8 @@ def main():
     print(f"gap_min_ps = {min(gaps) * 1e12:.1f}")
     print(f"gap_max_ps = {max(gaps) * 1e12:.1f}")
     print(f"overlap_max_ps = {overlap * 1e12:.1f}")
-    print(f"transitions = {len(gaps)}")
+    print(f"gap_jump_max_ps = {max(jumps) * 1e12:.1f}")
+    print(f"transitions = {len(gaps) + len(jumps)}")
     print(f"fired_in_order = {in_order}")
     print(f"driver_power_mw = {power * 1e3:.4f}")
 

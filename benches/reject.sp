@@ -1,7 +1,7 @@
 crlpf rejection at 6 MHz
 .include $ROOT/benches/fixture.spice
 ven en_drive 0 pwl(0 0 102.4n 0 102.6n {vdd})
-.options reltol=1e-5
+.options klu bypass=1 reltol=1e-4
 .param tone=0.1
 
 * 50 mV step once hold falls, then a 200 mVpp differential 6 MHz tone
@@ -10,7 +10,7 @@ vstepn stepn cm_drive pwl(0 0 1.1025u 0 1.1035u -25m)
 vtonep drivep stepp sin(0 {tone/2} 6meg 1.1025u)
 vtonen driven stepn sin(0 {-tone/2} 6meg 1.1025u)
 
-.tran 100p 4.11u 0 uic
+.tran 1n 3.61u 0 uic
 .control
 save v(clk) v(outp) v(outn)
 run

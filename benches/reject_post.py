@@ -13,7 +13,7 @@ FREQUENCY = 6e6
 folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 figures = posts.rejection(folder / "tone.raw", folder / "null.raw", vdd, STEP_TIME, STEP,
-                          STEP_TIME, TONE, FREQUENCY)
+                          STEP_TIME, TONE, FREQUENCY, periods=3)
 
 print("note: figures from transients of the whole filter, every analog block as transistors")
 for name in ("rejection_db", "null_db", "tone_output_uv", "step_level_mv"):

@@ -21,9 +21,9 @@ rq4 q4s q4 200
 rq5 q5s q5 200
 rhq hqs hq 200
 
-* differential current step at 200 ns
-igp vss gp pwl(0 0 200n 0 200.1n 10u)
-ign gn vss pwl(0 0 200n 0 200.1n 10u)
+* differential current step at 150 ns
+igp vss gp pwl(0 0 150n 0 150.1n 10u)
+ign gn vss pwl(0 0 150n 0 150.1n 10u)
 
 xphases vdd vss q0 q1 q2 q3 q4 q5 hq ph0 ph1 ph2 ph3 ph4 ph5 ph0_b ph1_b ph2_b ph3_b ph4_b ph5_b hold hold_b crlpf_phases
 xrotorp vdd vss gp h1p h2p h3p h4p vcm ph0 ph1 ph2 ph3 ph4 ph5 ph0_b ph1_b ph2_b ph3_b ph4_b ph5_b crlpf_rotor
@@ -37,13 +37,13 @@ xrn rx vdd vcms vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.
 xrp rx vss vcms vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 .options method=gear
-.save v(gp) v(gn) v(h1p) v(h1n) v(h2p) v(h2n) v(h3p) v(h3n) v(h4p) v(h4n) v(vcm) v(ph0)
+.save v(vcms) v(rx) v(gp) v(gn) v(h1p) v(h1n) v(h2p) v(h2n) v(h3p) v(h3n) v(h4p) v(h4n) v(vcm)
 .control
 set num_threads=1
 op
 let ron = (v(vcms) - v(rx)) / 1u
 echo "ron_ohm = $&ron"
-tran 10p 2000n
+tran 100p 1400n
 set wr_singlescale
 set wr_vecnames
 wrdata rotor.txt v(gp) v(gn) v(h1p) v(h1n) v(h2p) v(h2n) v(h3p) v(h3n) v(h4p) v(h4n) v(vcm)

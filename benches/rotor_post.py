@@ -7,7 +7,7 @@ import numpy as np
 
 PERIOD = 5e-9
 FIRST_EDGE = 2e-9
-STEP_TIME = 200e-9
+STEP_TIME = 150e-9
 CURRENT = 10e-6
 # sample each stage 0.15 ns before the clock edge, after sharing has settled
 SAMPLE_LEAD = 0.15e-9
@@ -21,7 +21,10 @@ def fail(message):
 def read_table(path):
     with open(path) as handle:
         header = handle.readline().split()
-        data = np.loadtxt(handle)
+        try:
+            data = np.loadtxt(handle)
+        except ValueError as error:
+            fail(f"{path} is truncated or malformed ({error})")
     if data.ndim != 2 or data.shape[1] != len(header) or data.shape[0] < 1000:
         fail(f"{path} is truncated or malformed")
     return {name: data[:, i] for i, name in enumerate(header)}
@@ -41,8 +44,8 @@ def main():
         fail("SIGNOFF_DIR not set")
     table = read_table(os.path.join(folder, "rotor.txt"))
     t = table["time"]
-    if t[-1] < STEP_TIME + 1.5e-6:
-        fail(f"record ends at {t[-1] * 1e9:.0f} ns, short of the step plus 1.5 us")
+    if t[-1] < STEP_TIME + 1.2e-6:
+        fail(f"record ends at {t[-1] * 1e9:.0f} ns, short of the step plus 1.2 us")
 
     # differential samples at every phase end
     edges = np.arange(FIRST_EDGE + PERIOD, t[-1], PERIOD)

@@ -1,10 +1,10 @@
 .subckt crlpf_history vdd vss h1 h2 h3 h4 vcm hold hold_b
 
 * history capacitors, same unit as cr
-xch1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=112 m=112  $ ch/cr = 27.2 with parasitics
-xch2 h2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=112 m=112
-xch3 h3 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=112 m=112
-xch4 h4 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=112 m=112
+xch1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=129 m=129  $ ch/cr = 27.2 after switch parasitics
+xch2 h2 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=129 m=129
+xch3 h3 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=129 m=129
+xch4 h4 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=129 m=129
 
 * keepers to vcm while hold is high
 xn1 h1 hold vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 20 ns with ch at tt

@@ -1,49 +1,49 @@
 .subckt crlpf_rotor vdd vss g h1 h2 h3 h4 vcm ph0 ph1 ph2 ph3 ph4 ph5 ph0_b ph1_b ph2_b ph3_b ph4_b ph5_b
 
 * cr0, four units each, one instance per unit for mismatch
-xc0a cr0 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1  $ 0.40 pF unit, 1.7 pF with switches and wire
-xc0b cr0 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc0c cr0 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc0d cr0 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc0a cr0 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1  $ 0.33 pF unit, 1.7 pF with switch parasitics and wire
+xc0b cr0 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc0c cr0 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc0d cr0 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 c0w cr0 vss 30f  $ wire estimate
 
 * cr1
-xc1a cr1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc1b cr1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc1c cr1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc1d cr1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc1a cr1 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc1b cr1 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc1c cr1 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc1d cr1 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 c1w cr1 vss 30f  $ wire estimate
 
 * cr2
-xc2a cr2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc2b cr2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc2c cr2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc2d cr2 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc2a cr2 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc2b cr2 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc2c cr2 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc2d cr2 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 c2w cr2 vss 30f  $ wire estimate
 
 * cr3
-xc3a cr3 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc3b cr3 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc3c cr3 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc3d cr3 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc3a cr3 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc3b cr3 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc3c cr3 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc3d cr3 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 c3w cr3 vss 30f  $ wire estimate
 
 * cr4
-xc4a cr4 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc4b cr4 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc4c cr4 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc4d cr4 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc4a cr4 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc4b cr4 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc4c cr4 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc4d cr4 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 c4w cr4 vss 30f  $ wire estimate
 
 * cr5
-xc5a cr5 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc5b cr5 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc5c cr5 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
-xc5d cr5 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xc5a cr5 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc5b cr5 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc5c cr5 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
+xc5d cr5 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 c5w cr5 vss 30f  $ wire estimate
 
 * switch matrix, tg(j, position) in phase (position + j) mod 6
-xn00 cr0 ph0 g vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 430 ohm at mid-rail, ss_cold
+xn00 cr0 ph0 g vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 430 ohm at mid-rail at ss_cold
 xp00 cr0 ph0_b g vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ equal width, little help at mid-rail
 xn01 cr0 ph1 h1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xp01 cr0 ph1_b h1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58

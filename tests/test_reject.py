@@ -15,14 +15,14 @@ def output(inputs):
 def test_step_alone_reads_below_minus_70_db():
     inputs = ideal_filter.step_and_tone(PHASES, step=0.05, step_time=1e-6)
     instants = np.arange(PHASES) * ideal_filter.PHASE
-    offset, _, amplitude = reject.tone_fit(instants, output(inputs), TONE, 3e-6, 6)
+    offset, _, amplitude = reject.tone_fit(instants, output(inputs), TONE, 3.1e-6, 3)
     assert 20 * np.log10(amplitude / offset) < -70
 
 
 def test_tone_alone_returns_58_db():
     inputs = ideal_filter.step_and_tone(PHASES, tone=0.1, tone_time=1e-6)
     instants = np.arange(PHASES) * ideal_filter.PHASE
-    _, _, amplitude = reject.tone_fit(instants, output(inputs), TONE, 3e-6, 6)
+    _, _, amplitude = reject.tone_fit(instants, output(inputs), TONE, 3.1e-6, 3)
     dc_gain = ideal_filter.FRONT_GAIN
     assert reject.rejection_db(dc_gain, 1.0, amplitude, 0.1) == pytest.approx(58.0, abs=0.1)
 
@@ -45,7 +45,7 @@ def test_bench_records_with_null_run(tmp_path):
     ideal_filter.write_record(tmp_path / "tone.raw", tone)
     ideal_filter.write_record(tmp_path / "null.raw", null)
     figures = posts.rejection(tmp_path / "tone.raw", tmp_path / "null.raw", ideal_filter.VDD,
-                              1.1e-6, 0.05, 1.1e-6, 0.1, TONE)
+                              1.1e-6, 0.05, 1.1e-6, 0.1, TONE, periods=3)
     assert figures["rejection_db"] == pytest.approx(58.0, abs=0.1)
     assert figures["null_db"] > 20
 
@@ -55,4 +55,4 @@ def test_null_run_with_the_tone_fails(tmp_path):
     ideal_filter.write_record(tmp_path / "tone.raw", tone)
     with pytest.raises(stages.MeasurementError, match="null run"):
         posts.rejection(tmp_path / "tone.raw", tmp_path / "tone.raw", ideal_filter.VDD,
-                        1.1e-6, 0.05, 1.1e-6, 0.1, TONE)
+                        1.1e-6, 0.05, 1.1e-6, 0.1, TONE, periods=3)

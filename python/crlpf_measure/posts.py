@@ -75,17 +75,26 @@ def falling_edges(time, values, threshold):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
-def bias_error_at_hold_fall(data, vdd, pairs, after=0.0):
-    """Largest |gate - bias| when hold first falls after the given time, in volts."""
+def bias_error_at_hold_fall(data, vdd, pairs, after=0.0, gate_delay=20e-9, bias_delay=900e-9):
+    """Largest |gate - bias| left when hold falls, in volts, and the fall instant.
+
+    Each gate is read gate_delay after hold falls, once the edge's feedthrough
+    has passed and the gate is isolated, and compared with its bias line
+    bias_delay after the fall, once the line has recovered from the boost
+    turning off. That is the error that RB must remove later.
+    """
     time = vector(data, "time")
     falls = falling_edges(time, vector(data, "v(xdut.hold)"), vdd / 2)
     falls = falls[falls > after]
     if len(falls) == 0:
         raise MeasurementError(f"hold never falls after {after:.4g} s")
-    instant = falls[:1]
-    errors = [abs(stages.sample(time, vector(data, gate) - vector(data, bias), instant)[0])
-              for gate, bias in pairs]
-    return float(max(errors)), float(instant[0])
+    instant = float(falls[0])
+    errors = []
+    for gate, bias in pairs:
+        gate_value = stages.sample(time, vector(data, gate), np.array([instant + gate_delay]))[0]
+        bias_value = stages.sample(time, vector(data, bias), np.array([instant + bias_delay]))[0]
+        errors.append(abs(gate_value - bias_value))
+    return float(max(errors)), instant
 
 
 def common_mode(data, vdd, settle_time, step_time, record, sense):
