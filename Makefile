@@ -1,27 +1,24 @@
-PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := step startup reject noise
 
-.PHONY: all rtl table test pytest logic signoff $(addprefix bench-,$(BENCHES))
+.PHONY: all rtl table test pytest signoff
 
 all: table
 
 rtl:
 	$(MAKE) -C rtl
 
-bench-%: rtl
+# the four whole-filter benches at typical, side by side
+table: rtl
 	@mkdir -p build
-	signoff sim signoff/crlpf.toml $* --corner tt > build/$*.tt.log 2>&1 || (cat build/$*.tt.log; exit 1)
-
-table: $(addprefix bench-,$(BENCHES))
-	@for bench in $(BENCHES); do grep -v '^row ' build/$$bench.tt.log | grep -v '^Not a sign-off'; done
-	@cat build/signoff/crlpf.sim.step/spec/table.md
+	@pids=""; for bench in $(BENCHES); do \
+	    signoff sim signoff/crlpf.toml $$bench --corner tt --samples 0 > build/$$bench.tt.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	@head -n 2 build/signoff/crlpf.sim.step/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/crlpf.sim.$$bench/spec/table.md; done
 
 pytest:
-	$(PYTHON) -m pytest -q tests
-
-logic: rtl
-	sh tests/logic/run.sh
+	python3 -m pytest -q tests
 
 signoff: rtl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - On enable, the 20 uA bias diode charges about 41 pF of coupling and gate capacitance. vbn reaches only 0.31 V when hold falls, after which the gates settle through RB Cc of 170 us, so the gm-cell is nearly off at the step. An operating point with en high would hide this.
      - fatal
      - Nine boost diode fingers at the same Vgs carry nine times the current while en and hold are high. Source switches cut the gm-cell in standby. hold lasts 960 ns. Every whole-filter bench starts from a 100 ns supply ramp with every node at 0 V (``uic``).
-     - ``startup`` prints the largest gate-to-bias error when hold falls (row ``gate_settling``, 1 mV). ``standby`` compares the step gain after a cold start with the gain after standby (row ``standby_gain_match``, 0.05 dB at tt).
+     - ``startup`` prints the largest gate-to-bias error left when hold falls (row ``gate_settling``, 1 mV). ``step`` compares the step gain after a cold start with the gain after a standby exit (row ``standby_gain_match``, 0.05 dB at tt).
    * - 2
      - A gm-cell NMOS of W/L = 20 at L = 1 um gives about 20.6 nV/rtHz of flicker noise alone.
      - fatal as sized
@@ -31,11 +31,11 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - The rule that phase k rises once phase k-1 and its complement have fallen never holds, because ph(k-1)_b rises as phase k-1 ends. The ring stalls after phase 0 or overlaps.
      - fatal as written
      - ph(k) rises, and ph(k)_b falls, only after ph(k-1) has fallen and ph(k-1)_b has risen past turn-off at the far-end gates, and only while every other phase is off.
-     - ``phases`` with the twelve-gate load, including a token reload and en falling mid-phase, prints the gap and any overlap.
+     - ``phases`` with both rotors and histories as the load, including a token reload and en falling mid-phase, prints the gap and any overlap. No overlap at tt, ss_cold and ff_cold. The gap is 173 ps at ff_cold, but 409 ps at ss_cold against the 300 ps budget, which is listed as open.
    * - 5
      - The 6 MHz tone at the output is about 0.35 mV. The step's tail leaks 7.5 mV into a DFT bin, and the tone lies below reltol times the signal.
      - serious (measurement)
-     - Joint least-squares fit of offset, slope and the 6 MHz sine over whole periods, starting 2 us after the tone. reltol 1e-5. A null run with the tone off.
+     - Joint least-squares fit of offset, slope and the 6 MHz sine over three whole periods, starting 2 us after the tone. A null run with the tone off. The plan asked for reltol 1e-5, which makes the run too long for CI (more than 30 minutes for each of its two transients). The deck uses reltol 1e-4, so the numerical floor lies about 30 dB below the tone, and the null run must show that floor at least 20 dB down.
      - ``tests/test_reject.py`` on the ideal four-stage recursion (step alone below -70 dB, tone alone 58.0 dB). ``reject`` stops with an error unless the null run reads at least 20 dB lower.
    * - 6
      - Reset charge of both sides flows into vcm, so the common-mode load per side is 1.4 kOhm + 2 Z_vcm. A loop set on 1.4 kOhm alone loses about 19 degrees at a 10 MHz crossover.
@@ -76,4 +76,4 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - Enable from standby at ss_cold. If vbp rests near vdd in standby, the boosted mirror needs well over the 960 ns hold to pull it and the PMOS gates down, and the common mode fails at 2 us.
      - serious
      - In standby, vbp, vbn and every gm-cell gate are parked at vss with the PMOS diode and source switches off, so a standby exit starts like a cold ramp.
-     - ``standby`` enters standby after a cold start and prints the gate error at the next hold fall and the common mode 2 us after the second enable (rows ``standby_gate_settling`` and ``standby_cm_settling``, every corner).
+     - ``step`` enters standby for 0.5 us after the first step and prints the gate error at the next hold fall and the common mode 2 us after the second enable (rows ``standby_gate_settling`` and ``standby_cm_settling``, every corner).

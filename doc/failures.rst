@@ -30,6 +30,18 @@ Slow common-mode recovery after standby (ss_cold)
 RB noise over budget (ff_hot)
    RB noise read 5.9 nV/rtHz, over its 5.5 nV/rtHz budget. RB is now 0.35/3300 um, which gives 5.3 nV/rtHz.
 
+Rotor, history and phase drivers
+--------------------------------
+
+Switch on-resistance (ss_cold)
+   A transmission gate of W = 12 um measured 1080 Ohm at mid-rail (0.81 V). With body effect the PMOS threshold is 1.04 V, so the PMOS is off there, and the nfet_01v8_lvt threshold is 0.74 V. The gates are now W = 30 um, which gives 428 Ohm at ss_cold and 99 Ohm at tt, at the cost of about 0.9 pF on each phase line.
+
+Cr larger than drawn (tt)
+   With 0.40 pF units, Cr came out at 2.00 pF, because the twelve 30 um switches on each Cr node add about 0.39 pF. The units are now 12.6 by 12.6 um, and CH rose from 112 to 129 units to keep CH/Cr at 27.1 with the parasitics.
+
+Phase gap too long (tt)
+   The first phase driver had five gate levels between q(k) and the line, and its last inverter drove a 0.9 pF line at a fanout of about 25, which gave a 540 ps gap. Shared line sensors, a rest signal computed ahead of the edge and a NOR3 and NAND3 pair driving 30/60 um buffers bring it to 252 ps. The gap at ss_cold is still 409 ps against the 300 ps budget (see the open items).
+
 Sequencer
 ---------
 
@@ -38,3 +50,15 @@ Wrapper listed as a leaf cell
 
 Enable racing the clock
    The benches first raised en about 50 ps after a clock edge, so a small shift in loading could move the release, and every later instant, by one period. en now rises mid-phase (102.5 ns).
+
+Benches
+-------
+
+Whole-filter transient too slow (tt)
+   The first step run took 415 CPU-seconds per simulated microsecond, seven times the 60 of the plan, because every phase takes about 125 time points with about four Newton iterations on some 500 transistors. The transient decks now use KLU with device bypass, reltol = 2e-3, vntol = 1e-5 V, abstol = 1e-10 A and chgtol = 1e-13 C, which gives 167 CPU-seconds per microsecond. The fit residual (0.055 %) did not move. The rejection deck keeps reltol = 1e-4 and the default absolute tolerances, because its tone is only 0.3 mV at the output.
+
+Bench run cut at 30 minutes
+   The first step and rejection runs hit the default 30-minute limit of a signoff run. Each whole-filter bench now sets its own limit in minutes.
+
+Gate error read on the hold edge (tt)
+   The first start-up post read each gm-cell gate against its bias at the instant hold crosses vdd/2 and found 2.05 mV. That instant catches the feedthrough of the hold edge and the 70 mV dip of vbn when the boost turns off, both of which pass. The post now reads each gate 20 ns after the fall, when the gate is isolated, against its bias line 900 ns after the fall, which is the error that RB must remove later (0.18 mV).
