@@ -1,7 +1,7 @@
 crlpf rejection at 6 MHz
 .include $ROOT/benches/fixture.spice
 ven en_drive 0 pwl(0 0 102.4n 0 102.6n {vdd})
-.options klu bypass=1 reltol=1e-4
+.options klu bypass=1 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 .param tone=0.1
 
 * 50 mV step once hold falls, then a 200 mVpp differential 6 MHz tone
@@ -14,10 +14,6 @@ vtonen driven stepn sin(0 {-tone/2} 6meg 1.1025u)
 .control
 save v(clk) v(outp) v(outn)
 run
-write tone.raw v(clk) v(outp) v(outn)
-alterparam tone=0
-reset
-run
-write null.raw v(clk) v(outp) v(outn)
+write reject.raw v(clk) v(outp) v(outn)
 .endc
 .end

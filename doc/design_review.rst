@@ -35,7 +35,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - 5
      - The 6 MHz tone at the output is about 0.35 mV. The step's tail leaks 7.5 mV into a DFT bin, and the tone lies below reltol times the signal.
      - serious (measurement)
-     - Joint least-squares fit of offset, slope and the 6 MHz sine over three whole periods, starting 2 us after the tone. A null run with the tone off. The plan asked for reltol 1e-5, which makes the run too long for CI (more than 30 minutes for each of its two transients). The deck uses reltol 1e-4, so the numerical floor lies about 30 dB below the tone, and the null run must show that floor at least 20 dB down.
+     - Joint least-squares fit of offset, slope and the 6 MHz sine over three whole periods, starting 2 us after the tone, on the output sampled at every phase end. A null run with the tone off runs beside the tone run. The plan asked for reltol 1e-5, but one transient of 3.6 us took more than 40 minutes even at reltol 1e-4. The deck uses the default reltol of 1e-3 with vntol of 10 uV, about 30 dB below the 0.3 mV tone, and the null run shows the numerical floor that results.
      - ``tests/test_reject.py`` on the ideal four-stage recursion (step alone below -70 dB, tone alone 58.0 dB). ``reject`` stops with an error unless the null run reads at least 20 dB lower.
    * - 6
      - Reset charge of both sides flows into vcm, so the common-mode load per side is 1.4 kOhm + 2 Z_vcm. A loop set on 1.4 kOhm alone loses about 19 degrees at a 10 MHz crossover.

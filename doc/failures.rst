@@ -55,7 +55,13 @@ Benches
 -------
 
 Whole-filter transient too slow (tt)
-   The first step run took 415 CPU-seconds per simulated microsecond, seven times the 60 of the plan, because every phase takes about 125 time points with about four Newton iterations on some 500 transistors. The transient decks now use KLU with device bypass, reltol = 2e-3, vntol = 1e-5 V, abstol = 1e-10 A and chgtol = 1e-13 C, which gives 167 CPU-seconds per microsecond. The fit residual (0.055 %) did not move. The rejection deck keeps reltol = 1e-4 and the default absolute tolerances, because its tone is only 0.3 mV at the output.
+   The first step run took 415 CPU-seconds per simulated microsecond, seven times its budget of 60, because every phase takes about 125 time points with about four Newton iterations on some 500 transistors. The transient decks now use KLU with device bypass, reltol = 2e-3, vntol = 1e-5 V, abstol = 1e-10 A and chgtol = 1e-13 C, which gives 167 CPU-seconds per microsecond. The fit residual read 0.054 % before and 0.055 % after, although the core was also resized between the two runs. The rejection deck keeps the default reltol of 1e-3, because its tone is only 0.3 mV at the output.
+
+Rejection run too slow at reltol 1e-4 (tt)
+   One 3.6 us transient of the rejection deck ran for more than 40 minutes at reltol 1e-4 without finishing. The deck now runs at the default reltol with vntol = 10 uV, and the null run checks the floor that this leaves.
+
+Null run lost after a reset (tt)
+   The first rejection deck ran the tone, then set the tone to zero, reset and ran again. The d_cosim instance of the sequencer does not survive an ngspice reset ("mismatched XSPICE/co-simulator input counts"), and two d_cosim instances with Icarus cannot share one ngspice process either. The rejection bench is now a command that runs the tone and the null transients as two ngspice processes on the corner's header and netlist.
 
 Bench run cut at 30 minutes
    The first step and rejection runs hit the default 30-minute limit of a signoff run. Each whole-filter bench now sets its own limit in minutes.

@@ -34,7 +34,36 @@ After en rises, the ring starts on the second clock edge, and the start-up hold 
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet) and from one run of `signoff run signoff/crlpf.toml` on 2026-12-20, which simulated each bench at the five corners of the specification and the start-up bench on six fixed-seed mismatch samples at tt. The rejection comes from `signoff sim signoff/crlpf.toml reject --corner tt` on the same day. Every analog block is transistors in these runs, with the sequencer in d_cosim. The noise figure is an estimate from .noise of the transconductor with its bias and CMFB, plus the kT/C of the reset and the four sharing events computed event by event, because ngspice has no periodic noise analysis.
+
+| row | limit | tt | other corners | status |
+|---|---|---|---|---|
+| step response fit residual (function) | at most 1 % | 0.055 % | 0.035 to 0.057 % | met |
+| 3 dB bandwidth | 450 to 550 kHz | 501.7 kHz | 483.2 (ss_cold) to 505.7 kHz (ff_hot) | met |
+| in-band gain | 6 to 12 dB | 9.67 dB | 8.57 (ss_hot) to 10.90 dB (ff_cold) | met |
+| rejection at 6 MHz | at least 50 dB at tt | 57.7 dB (null run 34.9 dB lower) | | met |
+| input noise, 10 to 500 kHz (estimate) | at most 20 nV/rtHz | 12.0 nV/rtHz | 10.6 (ss_cold) to 13.3 nV/rtHz (ff_hot) | met, and the 14 nV/rtHz stretch row too |
+| HD3, 100 mVpp at 100 kHz | at most -40 dBc | | | open, the model is not built |
+| supply power | at most 3 mW at tt | 1.46 mW | | met |
+| CMFB phase margin | at least 55 degrees | 86.9 | 85.2 (ss_cold) to 88.6 (ff_hot) | met |
+| output common mode 2 us after enable | at most 10 mV | 3.9 mV | 2.6 (ss_cold) to 9.0 mV (ff_hot) | met |
+| the same, mismatch at tt | at most 10 mV | | 5.4 to 10.3 mV over six samples | missed in one sample, open |
+| model bandwidth against transistors | at most 4 % | | | open, the model is not built |
+| sequencer self-checking bench and reset test | no failure | 0 failures | | met |
+| flow slack and violations | no negative slack, no violation | | | open, the flow is not run |
+
+The project adds four rows for the start-up sequence. The gate rows compare each transconductor gate, 20 ns after hold falls, with its bias line once the line has recovered from the boost turning off. The step bench enters standby for 0.5 us after its first step and then repeats the step.
+
+| row | limit | tt | other corners | status |
+|---|---|---|---|---|
+| gate error when hold falls, cold start | at most 1 mV | 0.10 mV | 0.14 to 0.85 mV (ff_hot) | met |
+| gate error when hold falls, after standby | at most 1 mV | 0.38 mV | 0.19 to 0.72 mV (ss_hot) | met |
+| output common mode 2 us after a standby exit | at most 10 mV | 5.2 mV | 0.4 (ss_cold) to 10.8 mV (ff_hot) | missed at ff_hot, open |
+| step gain after standby against a cold start | at most 0.05 dB at tt | 0.010 dB | | met |
+
+The step bench measures its own processor time (`cpu_s_per_us`). The tt step run took 167 CPU-seconds per simulated microsecond on one thread in a run of its own, with two other simulations on the machine, against a budget of 60. Inside the full sign-off run, with eight simulations on eight cores, the five corners took 186 to 257. That sign-off run took 45 minutes of wall time.
+
+The output common mode carries a systematic offset of about +7 mV at tt, and at 2 us it is still settling toward it, which is what the two open common-mode rows show. The list of open items, `signoff/pending`, gives every row and part that is not met or not built yet.
 
 Tools
 -----
