@@ -61,7 +61,7 @@ The project adds four rows for the start-up sequence. The gate rows compare each
 | output common mode 2 us after a standby exit | at most 10 mV | 5.2 mV | 0.4 (ss_cold) to 10.8 mV (ff_hot) | missed at ff_hot, open |
 | step gain after standby against a cold start | at most 0.05 dB at tt | 0.010 dB | | met |
 
-The step bench measures its own processor time (`cpu_s_per_us`). The tt step run took 167 CPU-seconds per simulated microsecond on one thread in a run of its own, with two other simulations on the machine, against a budget of 60. Inside the full sign-off run, with eight simulations on eight cores, the five corners took 186 to 257. That sign-off run took 45 minutes of wall time.
+The step bench measures its own processor time (`cpu_s_per_us`). The tt step run took 167 CPU-seconds per simulated microsecond on one thread in a run of its own, with two other simulations on the machine, against a budget of 60. Inside the full sign-off run, with eight simulations on eight cores, the five corners took 186 to 257. That sign-off run took 45 minutes of wall time, with other simulations on the machine. A whole `.ci/run` on a fresh clone with an empty HOME took 34 minutes of wall time and 15,000 CPU-seconds on 8 cores on 2026-12-20, and ended SIGNOFF OPEN.
 
 The output common mode carries a systematic offset of about +7 mV at tt, and at 2 us it is still settling toward it, which is what the two open common-mode rows show. The list of open items, `signoff/pending`, gives every row and part that is not met or not built yet.
 
