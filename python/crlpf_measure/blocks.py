@@ -8,7 +8,7 @@ import math
 
 import numpy as np
 
-from .stages import MeasurementError, fit_stage
+from .stages import MeasurementError, fit_stage, window_mean
 
 PHASE_SECONDS = 5e-9
 ROTATION = 6
@@ -272,10 +272,7 @@ def firing_order(table, spans, vcm, phases=ROTATION, shortest=1e-9):
 
 def supply_power(time, current, vdd, start, stop):
     """vdd times the mean supply current over [start, stop] (current into the source)."""
-    window = (time >= start) & (time <= stop)
-    if window.sum() < 2 or time[0] > start or time[-1] < stop:
-        raise MeasurementError(f"the record does not cover {start:.4g} to {stop:.4g} s")
-    return vdd * np.trapezoid(-current[window], time[window]) / (time[window][-1] - time[window][0])
+    return vdd * window_mean(time, -current, start, stop)
 
 
 def phase_figures(table, vdd, vth_n, vth_p, power_window=(27e-9, 57e-9)):

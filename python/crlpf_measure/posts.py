@@ -19,13 +19,6 @@ def _phase_ends(data, vdd):
     return stages.rising_edges(vector(data, "time"), vector(data, "v(clk)"), vdd / 2)
 
 
-def _window_mean(time, values, start, stop):
-    window = (time >= start) & (time <= stop)
-    if window.sum() < 2 or time[0] > start or time[-1] < stop:
-        raise MeasurementError(f"the record does not cover {start:.4g} to {stop:.4g} s")
-    return float(np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0]))
-
-
 def step(raw_path, vdd, step_time, record, nodes):
     """Stage fit, gain, bandwidth and supply power of the step bench.
 
@@ -53,7 +46,7 @@ def step_from_data(data, vdd, step_time, record, nodes):
     figures = stages.step_figures(records, input_step)
 
     current = -vector(data, "i(vdd)")
-    figures["power_mw"] = 1e3 * vdd * _window_mean(
+    figures["power_mw"] = 1e3 * vdd * stages.window_mean(
         time, current, step_time - 20 * ROTATION * stages.PHASE_SECONDS, step_time)
     figures["input_step_mv"] = 1e3 * input_step
     return figures
@@ -63,16 +56,8 @@ def common_mode_error(data, vdd, settle_time):
     """Output common mode less vdd/2, averaged over one rotation from settle_time."""
     time = vector(data, "time")
     output = 0.5 * (vector(data, "v(outp)") + vector(data, "v(outn)"))
-    return _window_mean(time, output, settle_time,
+    return stages.window_mean(time, output, settle_time,
                         settle_time + ROTATION * stages.PHASE_SECONDS) - vdd / 2
-
-
-def falling_edges(time, values, threshold):
-    below = values < threshold
-    indices = np.nonzero(~below[:-1] & below[1:])[0]
-    t0, t1 = time[indices], time[indices + 1]
-    v0, v1 = values[indices], values[indices + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
 def bias_error_at_hold_fall(data, vdd, pairs, after=0.0, gate_delay=20e-9, bias_delay=900e-9):
@@ -84,7 +69,7 @@ def bias_error_at_hold_fall(data, vdd, pairs, after=0.0, gate_delay=20e-9, bias_
     turning off. That is the error that RB must remove later.
     """
     time = vector(data, "time")
-    falls = falling_edges(time, vector(data, "v(xdut.hold)"), vdd / 2)
+    falls = stages.crossing_times(time, vector(data, "v(xdut.hold)"), vdd / 2, rising=False)
     falls = falls[falls > after]
     if len(falls) == 0:
         raise MeasurementError(f"hold never falls after {after:.4g} s")

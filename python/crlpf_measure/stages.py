@@ -14,15 +14,32 @@ class MeasurementError(ValueError):
     pass
 
 
+def crossing_times(time, values, threshold, rising=True):
+    """Times at which a waveform crosses the threshold, interpolated."""
+    above = values >= threshold
+    if rising:
+        indices = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        indices = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[indices], time[indices + 1]
+    v0, v1 = values[indices], values[indices + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
 def rising_edges(time, clock, threshold):
     """Times at which the clock crosses the threshold going up, interpolated."""
-    above = clock >= threshold
-    indices = np.nonzero(~above[:-1] & above[1:])[0]
-    if len(indices) < 2:
+    edges = crossing_times(time, clock, threshold)
+    if len(edges) < 2:
         raise MeasurementError("the clock has fewer than two rising edges")
-    t0, t1 = time[indices], time[indices + 1]
-    v0, v1 = clock[indices], clock[indices + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    return edges
+
+
+def window_mean(time, values, start, stop):
+    """Time average of a waveform over [start, stop], which the record must cover."""
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2 or time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"the record does not cover {start:.4g} to {stop:.4g} s")
+    return float(np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
 def sample(time, values, instants):
