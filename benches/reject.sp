@@ -1,7 +1,7 @@
 crlpf rejection at 6 MHz
 .include $ROOT/benches/fixture.spice
 ven en_drive 0 pwl(0 0 102.4n 0 102.6n {vdd})
-.options klu bypass=1 vntol=1e-5 abstol=1e-10 chgtol=1e-13
+.options klu bypass=0 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 .param tone=0.1
 
 * 50 mV step once hold falls, then a 200 mVpp differential 6 MHz tone

@@ -1,6 +1,6 @@
 crlpf start-up and common-mode loop
 .include $ROOT/benches/fixture.spice
-.options klu bypass=1 reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
+.options klu bypass=0 reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 ven en_drive 0 pwl(0 0 102.4n 0 102.6n {vdd})
 
 * 10 mV common-mode step 2.2 us after enable, mid-phase

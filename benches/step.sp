@@ -1,6 +1,6 @@
 crlpf step response, from a cold start and after standby
 .include $ROOT/benches/fixture.spice
-.options klu bypass=1 reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
+.options klu bypass=0 reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 
 * enable mid-phase after the ramp, standby from 3.5525 to 4.0525 us
 ven en_drive 0 pwl(0 0 102.4n 0 102.6n {vdd} 3.5524u {vdd} 3.5526u 0 4.0524u 0 4.0526u {vdd})
