@@ -49,12 +49,17 @@ echo "vocm_minus_vcm_mv = $&vocm_err"
 let vcm_err = (v(vcm) - v(vdd) / 2) * 1000
 echo "vcm_minus_half_vdd_mv = $&vcm_err"
 let vcmfb_op = v(vcmfb)
+let vod_op = v(gp) - v(gn)
 echo "vcmfb_v = $&vcmfb_op"
 
 * differential gain into the fixture at 100 kHz
 ac lin 1 100k 100k
 let gain = mag((v(gp) - v(gn)) / (v(inp) - v(inn)))
 echo "gain_vv = $&gain"
+
+* input-referred offset between the sides, from the operating point
+let offset_mv = abs(op1.vod_op) / gain * 1000
+echo "offset_mv = $&offset_mv"
 
 * transconductance with the outputs shorted to vcm
 alter rloadp = 1m

@@ -46,6 +46,8 @@ ihy1 0 hy1 dc 0 ac 1
 ihy2 0 hy2 dc 0 ac 1
 ihy3 0 hy3 dc 0 ac 1
 ihy4 0 hy4 dc 0 ac 1
+* g-node capacitance of the gm-cell side, switched in after the noise runs
+igprobe 0 gp dc 0 ac 0
 
 .control
 set num_threads=1
@@ -61,6 +63,8 @@ let ch1_eff_pf = 1e12 / (2 * pi * 100e3 * mag(v(hy1)))
 let ch2_eff_pf = 1e12 / (2 * pi * 100e3 * mag(v(hy2)))
 let ch3_eff_pf = 1e12 / (2 * pi * 100e3 * mag(v(hy3)))
 let ch4_eff_pf = 1e12 / (2 * pi * 100e3 * mag(v(hy4)))
+let cg_rotor_pf = 1e12 / (2 * pi * 100e3 * mag(v(gy)))
+echo "cg_rotor_pf = $&cg_rotor_pf"
 echo "ch1_eff_pf = $&ch1_eff_pf"
 echo "ch2_eff_pf = $&ch2_eff_pf"
 echo "ch3_eff_pf = $&ch3_eff_pf"
@@ -93,5 +97,14 @@ setplot previous
 let density2 = inoise_spectrum ^ 2
 let trapezoid = sqrt((mean(density2) * 491 - (density2[0] + density2[490]) / 2) / 490) * 1e9
 echo "gm_noise_trapezoid_nv = $&trapezoid"
+
+* gm-cell output capacitance at 50 MHz, fixture off
+alter vid acmag = 0
+alter igprobe acmag = 1
+alter rloadp = 1g
+alter cloadp = 1e-18
+ac lin 1 50meg 50meg
+let cg_gm_pf = 1e12 * imag(1 / v(gp)) / (2 * pi * 50e6)
+echo "cg_gm_pf = $&cg_gm_pf"
 .endc
 .end

@@ -39,25 +39,30 @@ def test_empty_spectrum_file_fails(tmp_path):
         posts.read_spectrum(path)
 
 
-def monte_carlo_side(phases, rotating, history, generator):
-    """Six capacitors rotating through reset, integration and four sharing events."""
+def monte_carlo_side(phases, rotating, history, generator, integrating=0.0):
+    """Six capacitors rotating through reset, integration and four sharing events.
+
+    With integrating > 0 the g node keeps that capacitance, shares with each
+    fresh Cr and samples noise when its switch opens.
+    """
     kt = noise.BOLTZMANN * KELVIN
+    nodes = [integrating] + list(history)
     capacitors = np.zeros(6)
-    holding = np.zeros(4)
+    holding = np.zeros(5)
     output = np.zeros(phases)
     for n in range(phases):
         for j in range(6):
             position = (n - j) % 6
             if position == 5:
                 capacitors[j] = generator.normal(0.0, np.sqrt(kt / rotating))
-            elif 1 <= position <= 4:
-                k = position - 1
-                series = rotating * history[k] / (rotating + history[k])
+            elif position <= 4 and nodes[position] > 0:
+                node = nodes[position]
+                series = rotating * node / (rotating + node)
                 across = generator.normal(0.0, np.sqrt(kt / series))
-                charge = rotating * capacitors[j] + history[k] * holding[k]
-                holding[k] = (charge - rotating * across) / (rotating + history[k])
-                capacitors[j] = holding[k] + across
-        output[n] = holding[3]
+                charge = rotating * capacitors[j] + node * holding[position]
+                holding[position] = (charge - rotating * across) / (rotating + node)
+                capacitors[j] = holding[position] + across
+        output[n] = holding[4]
     return output
 
 
@@ -72,22 +77,40 @@ def welch(signal, segment, interval):
     return np.fft.rfftfreq(segment, interval), scale * power / count
 
 
-def test_kt_over_c_matches_monte_carlo():
+@pytest.mark.parametrize("g_share", [0.0, 0.25])
+def test_kt_over_c_matches_monte_carlo(g_share):
     generator = np.random.default_rng(20261)
     phases = 6 * 40000
     rotating = ideal_filter.ROTATING
-    positive = monte_carlo_side(phases, rotating, HISTORY, generator)
-    negative = monte_carlo_side(phases, rotating, HISTORY, generator)
+    integrating = g_share * rotating
+    positive = monte_carlo_side(phases, rotating, HISTORY, generator, integrating)
+    negative = monte_carlo_side(phases, rotating, HISTORY, generator, integrating)
     frequencies, power = welch(positive - negative, 2048, ideal_filter.PHASE)
 
-    signal = ideal_filter.FRONT_GAIN * np.abs(
+    held = integrating / (integrating + rotating)
+    front = np.abs((1 - held) / (1 - held * np.exp(-2j * np.pi * frequencies * ideal_filter.PHASE)))
+    signal = ideal_filter.FRONT_GAIN * front * np.abs(
         stages.cascade_response([ideal_filter.pole()] * 4, [1 - ideal_filter.pole()] * 4, frequencies))
     band = (frequencies >= 10e3) & (frequencies <= 500e3)
     simulated = np.sqrt(np.mean(power[band] / signal[band] ** 2))
 
     computed = noise.switched_capacitor_density(frequencies[band], rotating, HISTORY,
-                                               ideal_filter.FRONT_GAIN, KELVIN)
+                                               ideal_filter.FRONT_GAIN, KELVIN,
+                                               integrating=integrating)
     assert simulated == pytest.approx(np.sqrt(np.mean(computed ** 2)), rel=0.06)
+
+
+def test_g_side_opening_adds_noise_that_grows_with_the_g_node():
+    frequencies = np.geomspace(10e3, 500e3, 50)
+    rotating = ideal_filter.ROTATING
+    without = noise.switched_capacitor_density(frequencies, rotating, HISTORY, 2.8, KELVIN)
+    small = noise.switched_capacitor_density(frequencies, rotating, HISTORY, 2.8, KELVIN,
+                                             integrating=0.1 * rotating)
+    large = noise.switched_capacitor_density(frequencies, rotating, HISTORY, 2.8, KELVIN,
+                                             integrating=0.4 * rotating)
+    assert np.all(small > without) and np.all(large > small)
+    with pytest.raises(stages.MeasurementError, match="g-node"):
+        noise.switched_capacitor_density(frequencies, rotating, HISTORY, 2.8, KELVIN, integrating=-1e-15)
 
 
 def test_kt_over_c_scales_with_capacitance():
