@@ -8,7 +8,7 @@ import math
 
 import numpy as np
 
-from .stages import MeasurementError, fit_stage, window_mean
+from .stages import MeasurementError, fit_stage, step_figures, window_mean
 
 PHASE_SECONDS = 5e-9
 ROTATION = 6
@@ -422,3 +422,21 @@ def matrix_tone_figures(table, first_edge, window, frequency=100e3, period=PHASE
             "residual_uv": 1e6 * residual,
         }
     return figures
+
+
+def matrix_step_figures(table, first_edge, step_time, input_step, record=1.5e-6, period=PHASE_SECONDS,
+                        lead=0.15e-9):
+    """Stage fit, gain and bandwidth of a current step into the rotors and histories.
+
+    input_step is the differential input that the current stands for, so the
+    gain reads as the filter's own.
+    """
+    if column(table, "time")[-1] < step_time + record:
+        raise MeasurementError(f"the record ends before {1e6 * (step_time + record):.3g} us")
+    _, times, samples = phase_end_samples(table, first_edge, period, lead)
+    before = times < step_time
+    after = (times > step_time) & (times <= step_time + record)
+    if before.sum() < ROTATION or after.sum() < 60:
+        raise MeasurementError("the record holds too few phases around the step")
+    records = [samples[name][after] - np.mean(samples[name][before][-ROTATION:]) for name in STAGE_NAMES]
+    return step_figures(records, input_step, period)
