@@ -1,12 +1,20 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := step startup reject noise
 
-.PHONY: all rtl table test pytest signoff
+PYTHON_EXE ?= python3
+
+.PHONY: all rtl layout picture table test pytest signoff
 
 all: table
 
 rtl:
 	$(MAKE) -C rtl
+
+layout:
+	$(PYTHON_EXE) layout/crlpf_rotor.py build/layout/crlpf_rotor.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/crlpf_rotor.gds doc/crlpf_rotor.png
 
 # the four whole-filter benches at typical, side by side
 table: rtl
@@ -20,7 +28,7 @@ table: rtl
 pytest:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff

@@ -5,42 +5,36 @@ xc0a cr0 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1  $ 0.33 pF unit, 1.7 
 xc0b cr0 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc0c cr0 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc0d cr0 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
-c0w cr0 vss 30f  $ wire estimate
 
 * cr1
 xc1a cr1 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc1b cr1 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc1c cr1 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc1d cr1 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
-c1w cr1 vss 30f  $ wire estimate
 
 * cr2
 xc2a cr2 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc2b cr2 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc2c cr2 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc2d cr2 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
-c2w cr2 vss 30f  $ wire estimate
 
 * cr3
 xc3a cr3 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc3b cr3 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc3c cr3 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc3d cr3 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
-c3w cr3 vss 30f  $ wire estimate
 
 * cr4
 xc4a cr4 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc4b cr4 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc4c cr4 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc4d cr4 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
-c4w cr4 vss 30f  $ wire estimate
 
 * cr5
 xc5a cr5 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc5b cr5 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc5c cr5 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
 xc5d cr5 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=1
-c5w cr5 vss 30f  $ wire estimate
 
 * switch matrix, tg(j, position) in phase (position + j) mod 6
 xn00 cr0 ph0 g vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 430 ohm at mid-rail at ss_cold
@@ -120,26 +114,4 @@ xn54 cr5 ph3 h4 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.
 xp54 cr5 ph3_b h4 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xn55 cr5 ph4 vcm vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xp55 cr5 ph4_b vcm vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-
-* phase lines across the switch rows
-cw0 ph0 vss 30f  $ wire estimate
-cw0b ph0_b vss 30f  $ wire estimate
-cw1 ph1 vss 30f  $ wire estimate
-cw1b ph1_b vss 30f  $ wire estimate
-cw2 ph2 vss 30f  $ wire estimate
-cw2b ph2_b vss 30f  $ wire estimate
-cw3 ph3 vss 30f  $ wire estimate
-cw3b ph3_b vss 30f  $ wire estimate
-cw4 ph4 vss 30f  $ wire estimate
-cw4b ph4_b vss 30f  $ wire estimate
-cw5 ph5 vss 30f  $ wire estimate
-cw5b ph5_b vss 30f  $ wire estimate
-
-* signal nets to the history array
-cwg g vss 25f  $ wire estimate
-cwh1 h1 vss 25f  $ wire estimate
-cwh2 h2 vss 25f  $ wire estimate
-cwh3 h3 vss 25f  $ wire estimate
-cwh4 h4 vss 25f  $ wire estimate
-cwvcm vcm vss 25f  $ wire estimate
 .ends crlpf_rotor
