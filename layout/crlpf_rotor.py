@@ -55,7 +55,9 @@ ROW_PITCH = UNIT + 2.0
 RING_COLUMNS = 6
 RING_ROWS = 8
 
-# matrix column: twelve phase lines and one signal line on met3
+# matrix column on met3: twelve phase lines, then the signal line between two vss shields
+SIGNAL_LINE = 13
+SHIELD_LINES = (12, 14)
 LINE_W = 0.36
 LINE_PITCH = 0.66
 LINE_OFFSET = 0.3
@@ -305,7 +307,7 @@ def draw_matrix(d, x0, top):
         raise ValueError("NMOS and PMOS share their S/D columns")
     slot = max(NMOS_L, PMOS_L)
     diffusion = (fingers + 1) * SD + fingers * slot
-    lines = 13 * LINE_PITCH + 2 * LINE_OFFSET
+    lines = 15 * LINE_PITCH + 2 * LINE_OFFSET
     width = snap(max(lines, diffusion + 2.5))
     spine = (x0, x0 + 1.0)
     first = x0 + 1.8
@@ -361,13 +363,21 @@ def draw_matrix(d, x0, top):
                 strap = row.sigstrap if index % 2 == 0 else row.crbus
                 d.square("via1", xc, y + sum(strap) / 2, 0.15)
 
-            # gate straps cross all thirteen lines; via2 on lines cr and 6 + cr
+            # gate straps cross every line of the column; via2 on lines cr and 6 + cr
             for bar, line in ((row.nbar, cr), (row.pbar, 6 + cr)):
                 yc = y + sum(bar) / 2
                 d.box("met2", cx + 0.15, yc - 0.24, cx + width - 0.15, yc + 0.24)
                 d.square("via2", line_x(position, line) + LINE_W / 2, yc, 0.2)
             d.box("met2", cx + 0.15, y + row.sigstrap[0], cx + width - 0.15, y + row.sigstrap[1])
-            d.square("via2", line_x(position, 12) + LINE_W / 2, y + sum(row.sigstrap) / 2, 0.2)
+            d.square("via2", line_x(position, SIGNAL_LINE) + LINE_W / 2, y + sum(row.sigstrap) / 2, 0.2)
+
+            # shields to the row's vss rail
+            for line in SHIELD_LINES:
+                sx = line_x(position, line) + LINE_W / 2
+                yc = y + sum(row.tap) / 2
+                d.box("met2", sx - 0.2, yc - 0.24, sx + 0.2, yc + 0.24)
+                d.square("via1", sx, yc, 0.15)
+                d.square("via2", sx, yc, 0.2)
 
     # power spines
     d.box("met1", spine[0], bottom + row.tap[0] - 0.05, spine[1], top + 2.2)
@@ -390,7 +400,10 @@ def draw_matrix(d, x0, top):
             d.box("met3", lx, lines_bottom, lx + LINE_W, top)
             bus = (position + line) % 6 + (6 if line >= 6 else 0)
             d.square("via2", lx + LINE_W / 2, bus_y[bus], 0.2)
-        lx = line_x(position, 12)
+        for line in SHIELD_LINES:
+            lx = line_x(position, line)
+            d.box("met3", lx, lines_bottom, lx + LINE_W, top)
+        lx = line_x(position, SIGNAL_LINE)
         d.box("met3", lx, lines_bottom - 1.5, lx + LINE_W, top)
         d.label("met3", POSITIONS[position], lx + LINE_W / 2, lines_bottom - 1.0)
 
