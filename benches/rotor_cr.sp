@@ -9,26 +9,27 @@ vcmsrc vcms vss {vdd/2}
 rcm vcms vcm 250
 ccm vcm vss 150p
 
-* keepers release the history at 0.5 ns
-vhold holds vss pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
-vholdb holdbs vss pwl(0 0 0.5n 0 0.6n {vdd})
+* keepers off from 0.5 to 20.5 ns while the history is read
+vhold holds vss pwl(0 {vdd} 0.5n {vdd} 0.6n 0 20.5n 0 20.6n {vdd})
+vholdb holdbs vss pwl(0 0 0.5n 0 0.6n {vdd} 20.5n {vdd} 20.6n 0)
 rhold holds hold 200
 rholdb holdbs hold_b 200
 
-* Phases are all off until 15 ns, then phase p conducts in slots p and p + 6 of 5 ns,
-* 0.3 ns apart, through the 200 Ohm of a driver.
-vp0 p0s vss pwl(0 0 15.15n 0 15.25n {vdd} 19.75n {vdd} 19.85n 0 45.15n 0 45.25n {vdd} 49.75n {vdd} 49.85n 0)
-vp1 p1s vss pwl(0 0 20.15n 0 20.25n {vdd} 24.75n {vdd} 24.85n 0 50.15n 0 50.25n {vdd} 54.75n {vdd} 54.85n 0)
-vp2 p2s vss pwl(0 0 25.15n 0 25.25n {vdd} 29.75n {vdd} 29.85n 0 55.15n 0 55.25n {vdd} 59.75n {vdd} 59.85n 0)
-vp3 p3s vss pwl(0 0 30.15n 0 30.25n {vdd} 34.75n {vdd} 34.85n 0 60.15n 0 60.25n {vdd} 64.75n {vdd} 64.85n 0)
-vp4 p4s vss pwl(0 0 35.15n 0 35.25n {vdd} 39.75n {vdd} 39.85n 0 65.15n 0 65.25n {vdd} 69.75n {vdd} 69.85n 0)
-vp5 p5s vss pwl(0 0 40.15n 0 40.25n {vdd} 44.75n {vdd} 44.85n 0 70.15n 0 70.25n {vdd} 74.75n {vdd} 74.85n 0)
-vb0 b0s vss pwl(0 {vdd} 15.15n {vdd} 15.25n 0 19.75n 0 19.85n {vdd} 45.15n {vdd} 45.25n 0 49.75n 0 49.85n {vdd})
-vb1 b1s vss pwl(0 {vdd} 20.15n {vdd} 20.25n 0 24.75n 0 24.85n {vdd} 50.15n {vdd} 50.25n 0 54.75n 0 54.85n {vdd})
-vb2 b2s vss pwl(0 {vdd} 25.15n {vdd} 25.25n 0 29.75n 0 29.85n {vdd} 55.15n {vdd} 55.25n 0 59.75n 0 59.85n {vdd})
-vb3 b3s vss pwl(0 {vdd} 30.15n {vdd} 30.25n 0 34.75n 0 34.85n {vdd} 60.15n {vdd} 60.25n 0 64.75n 0 64.85n {vdd})
-vb4 b4s vss pwl(0 {vdd} 35.15n {vdd} 35.25n 0 39.75n 0 39.85n {vdd} 65.15n {vdd} 65.25n 0 69.75n 0 69.85n {vdd})
-vb5 b5s vss pwl(0 {vdd} 40.15n {vdd} 40.25n 0 44.75n 0 44.85n {vdd} 70.15n {vdd} 70.25n 0 74.75n 0 74.85n {vdd})
+* Phases are all off until 25 ns, then phase p conducts in slots p and p + 6, through the
+* 200 Ohm of a driver, 0.3 ns apart. The slots last 10 ns, twice the filter's phase, so that
+* every reading settles at ss_cold, where the matrix NMOS has little overdrive at vcm.
+vp0 p0s vss pwl(0 0 25.15n 0 25.25n {vdd} 34.75n {vdd} 34.85n 0 85.15n 0 85.25n {vdd} 94.75n {vdd} 94.85n 0)
+vp1 p1s vss pwl(0 0 35.15n 0 35.25n {vdd} 44.75n {vdd} 44.85n 0 95.15n 0 95.25n {vdd} 104.75n {vdd} 104.85n 0)
+vp2 p2s vss pwl(0 0 45.15n 0 45.25n {vdd} 54.75n {vdd} 54.85n 0 105.15n 0 105.25n {vdd} 114.75n {vdd} 114.85n 0)
+vp3 p3s vss pwl(0 0 55.15n 0 55.25n {vdd} 64.75n {vdd} 64.85n 0 115.15n 0 115.25n {vdd} 124.75n {vdd} 124.85n 0)
+vp4 p4s vss pwl(0 0 65.15n 0 65.25n {vdd} 74.75n {vdd} 74.85n 0 125.15n 0 125.25n {vdd} 134.75n {vdd} 134.85n 0)
+vp5 p5s vss pwl(0 0 75.15n 0 75.25n {vdd} 84.75n {vdd} 84.85n 0 135.15n 0 135.25n {vdd} 144.75n {vdd} 144.85n 0)
+vb0 b0s vss pwl(0 {vdd} 25.15n {vdd} 25.25n 0 34.75n 0 34.85n {vdd} 85.15n {vdd} 85.25n 0 94.75n 0 94.85n {vdd})
+vb1 b1s vss pwl(0 {vdd} 35.15n {vdd} 35.25n 0 44.75n 0 44.85n {vdd} 95.15n {vdd} 95.25n 0 104.75n 0 104.85n {vdd})
+vb2 b2s vss pwl(0 {vdd} 45.15n {vdd} 45.25n 0 54.75n 0 54.85n {vdd} 105.15n {vdd} 105.25n 0 114.75n 0 114.85n {vdd})
+vb3 b3s vss pwl(0 {vdd} 55.15n {vdd} 55.25n 0 64.75n 0 64.85n {vdd} 115.15n {vdd} 115.25n 0 124.75n 0 124.85n {vdd})
+vb4 b4s vss pwl(0 {vdd} 65.15n {vdd} 65.25n 0 74.75n 0 74.85n {vdd} 125.15n {vdd} 125.25n 0 134.75n 0 134.85n {vdd})
+vb5 b5s vss pwl(0 {vdd} 75.15n {vdd} 75.25n 0 84.75n 0 84.85n {vdd} 135.15n {vdd} 135.25n 0 144.75n 0 144.85n {vdd})
 rp0 p0s ph0 200
 rp1 p1s ph1 200
 rp2 p2s ph2 200
@@ -42,18 +43,20 @@ rb3 b3s ph3_b 200
 rb4 b4s ph4_b 200
 rb5 b5s ph5_b 200
 
-* Charge into g: 20 uA for 1.4 ns with every switch off, then 200 uA in the middle
-* of each slot. Each source has 100 kOhm beside it, and the ammeter reads what reaches g.
-igoff vss gsrc pulse(0 20u 2n 0.1n 0.1n 1.3n 1)
-igrot vss gsrc pulse(0 200u 16.6n 0.1n 0.1n 1.3n 5n)
+* Charge into g: 20 uA for 1.4 ns with every switch off, taken back after the reading, then
+* 100 uA for 0.8 ns in each slot, which keeps g within about 50 mV of vcm. Each source has
+* 100 kOhm beside it, and the ammeter reads what reaches g.
+igoff vss gsrc pwl(0 0 2n 0 2.1n 20u 3.4n 20u 3.5n 0 5n 0 5.1n -20u 6.4n -20u 6.5n 0)
+igrot vss gsrc pulse(0 100u 28.2n 0.1n 0.1n 0.7n 10n)
 rgsrc gsrc vcm 100k
 vmg gsrc g 0
 
-* charge into each history node, 400 uA for 6 ns with every switch off
-ih1 vss h1src pulse(0 400u 5.5n 0.1n 0.1n 5.9n 1)
-ih2 vss h2src pulse(0 400u 5.5n 0.1n 0.1n 5.9n 1)
-ih3 vss h3src pulse(0 400u 5.5n 0.1n 0.1n 5.9n 1)
-ih4 vss h4src pulse(0 400u 5.5n 0.1n 0.1n 5.9n 1)
+* Charge into each history node, 80 uA for 6 ns with every switch off, then taken back so
+* that the rotation starts with the history at vcm.
+ih1 vss h1src pwl(0 0 5.5n 0 5.6n 80u 11.5n 80u 11.6n 0 13.5n 0 13.6n -80u 19.5n -80u 19.6n 0)
+ih2 vss h2src pwl(0 0 5.5n 0 5.6n 80u 11.5n 80u 11.6n 0 13.5n 0 13.6n -80u 19.5n -80u 19.6n 0)
+ih3 vss h3src pwl(0 0 5.5n 0 5.6n 80u 11.5n 80u 11.6n 0 13.5n 0 13.6n -80u 19.5n -80u 19.6n 0)
+ih4 vss h4src pwl(0 0 5.5n 0 5.6n 80u 11.5n 80u 11.6n 0 13.5n 0 13.6n -80u 19.5n -80u 19.6n 0)
 rh1 h1src vcm 100k
 rh2 h2src vcm 100k
 rh3 h3src vcm 100k
@@ -70,7 +73,7 @@ xhistory vdd vss h1 h2 h3 h4 vcm hold hold_b crlpf_history
 .save v(g) i(vmg) v(h1) v(h2) v(h3) v(h4) i(vmh1) i(vmh2) i(vmh3) i(vmh4)
 .control
 set num_threads=1
-tran 5p 76n 0 10p
+tran 10p 146n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata rotor_cr.txt v(g) i(vmg) v(h1) i(vmh1) v(h2) i(vmh2) v(h3) i(vmh3) v(h4) i(vmh4)

@@ -24,21 +24,21 @@ def pulse(time, start, amplitude, width, edge=0.1e-9):
 
 def synthetic_table(rotating=ROTATING, history=HISTORY):
     """The deck's record for known capacitances: each node integrates its own current."""
-    time = np.arange(0, 76e-9, STEP)
-    g_current = pulse(time, 2e-9, 20e-6, 1.3e-9)
+    time = np.arange(0, 146e-9, STEP)
+    g_current = pulse(time, 2e-9, 20e-6, 1.3e-9) - pulse(time, 5e-9, 20e-6, 1.3e-9)
     for slot in range(12):
-        g_current += pulse(time, charge.FIRST_SLOT + slot * charge.SLOT + 1.6e-9, 200e-6, 1.3e-9)
+        g_current += pulse(time, charge.FIRST_SLOT + slot * charge.SLOT + 3.2e-9, 100e-6, 0.7e-9)
     load = np.full(time.size, G_ALONE)
     for slot in range(12):
         start = charge.FIRST_SLOT + slot * charge.SLOT + 0.2e-9
-        inside = (time >= start) & (time < start + 4.6e-9)
+        inside = (time >= start) & (time < start + charge.SLOT - 0.4e-9)
         load[inside] += rotating[slot % 6]
     table = {"time": time, "i(vmg)": g_current}
     steps = np.diff(time) * (g_current[1:] + g_current[:-1]) / 2 / load[1:]
     # the switch drop shows only while current flows
     table["v(g)"] = 0.9 + np.concatenate(([0], np.cumsum(steps))) + g_current * ON_RESISTANCE
     for index, value in enumerate(history, start=1):
-        current = pulse(time, 5.5e-9, 400e-6, 5.9e-9)
+        current = pulse(time, 5.5e-9, 80e-6, 5.9e-9) - pulse(time, 13.5e-9, 80e-6, 5.9e-9)
         table[f"i(vmh{index})"] = current
         table[f"v(h{index})"] = 0.9 + np.concatenate(([0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2))) / value
     return table
@@ -82,7 +82,7 @@ def test_sign_and_window_errors():
     with pytest.raises(MeasurementError):
         charge.step_capacitance(time, voltage, current, charge.OFF_WINDOW[1], charge.OFF_WINDOW[0])
     with pytest.raises(MeasurementError):
-        charge.step_capacitance(time, voltage, current, 70e-9, 80e-9)
+        charge.step_capacitance(time, voltage, current, 140e-9, 150e-9)
     with pytest.raises(MeasurementError):
         charge.step_capacitance(time, voltage, current, 0.1e-9, 1.0e-9)
 

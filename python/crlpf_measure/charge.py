@@ -5,14 +5,14 @@ import numpy as np
 from .blocks import column
 from .stages import MeasurementError
 
-SLOT = 5e-9
+SLOT = 10e-9
 ROTATION = 6
 
 # instants of the rotor_cr deck
 OFF_WINDOW = (1.5e-9, 4.5e-9)
 HISTORY_WINDOW = (5.0e-9, 13.0e-9)
-FIRST_SLOT = 15e-9
-SLOT_WINDOW = (1.4e-9, 4.3e-9)
+FIRST_SLOT = 25e-9
+SLOT_WINDOW = (3.0e-9, 9.5e-9)
 MEASURED_CYCLE = 1
 
 
