@@ -307,8 +307,7 @@ def draw_matrix(d, x0, top):
         raise ValueError("NMOS and PMOS share their S/D columns")
     slot = max(NMOS_L, PMOS_L)
     diffusion = (fingers + 1) * SD + fingers * slot
-    lines = 15 * LINE_PITCH + 2 * LINE_OFFSET
-    width = snap(max(lines, diffusion + 2.5))
+    width = snap(15 * LINE_PITCH + 2 * LINE_OFFSET + max(1.0, diffusion / 2))
     spine = (x0, x0 + 1.0)
     first = x0 + 1.8
     last = first + 6 * width
@@ -343,7 +342,9 @@ def draw_matrix(d, x0, top):
 
         for position in range(6):
             cx = column_x(position)
-            dx = cx + (width - diffusion) / 2
+            # Each gate sits under its own signal line and shields. Under the phase lines its
+            # S/D straps would couple more to the three phases above them than to the others.
+            dx = snap(line_x(position, SIGNAL_LINE) + LINE_W / 2 - diffusion / 2)
             ny0, ny1 = y + row.ndiff[0], y + row.ndiff[1]
             py0, py1 = y + row.pdiff[0], y + row.pdiff[1]
 
