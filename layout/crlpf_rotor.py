@@ -55,12 +55,19 @@ ROW_PITCH = UNIT + 2.0
 RING_COLUMNS = 6
 RING_ROWS = 8
 
-# matrix column on met3: twelve phase lines, then the signal line between two vss shields
+# Matrix column on met3: twelve phase lines, then the signal line between two vss shields.
+# Line k of the column at position p carries phase p + offset, ph or ph_b as below. In this
+# order no two neighbours switch in opposite directions at the same edge, which would double
+# their coupling. Each row taps the lines of its own offset, so all rows are alike.
+PHASE_ORDER = [(0, False), (1, True), (2, False), (3, True), (4, False), (5, True),
+               (1, False), (2, True), (3, False), (4, True), (5, False), (0, True)]
 SIGNAL_LINE = 13
 SHIELD_LINES = (12, 14)
 LINE_W = 0.36
+PHASE_PITCH = 0.96
 LINE_PITCH = 0.66
 LINE_OFFSET = 0.3
+SIGNAL_GAP = 1.0
 SD = 0.36
 
 # ring column beside each channel, and the two channels
@@ -307,7 +314,7 @@ def draw_matrix(d, x0, top):
         raise ValueError("NMOS and PMOS share their S/D columns")
     slot = max(NMOS_L, PMOS_L)
     diffusion = (fingers + 1) * SD + fingers * slot
-    width = snap(15 * LINE_PITCH + 2 * LINE_OFFSET + max(1.0, diffusion / 2))
+    width = snap(12 * PHASE_PITCH + SIGNAL_GAP + 3 * LINE_PITCH + 2 * LINE_OFFSET + max(1.0, diffusion / 2))
     spine = (x0, x0 + 1.0)
     first = x0 + 1.8
     last = first + 6 * width
@@ -318,7 +325,12 @@ def draw_matrix(d, x0, top):
         return first + position * width
 
     def line_x(position, line):
-        return column_x(position) + LINE_OFFSET + line * LINE_PITCH
+        if line < 12:
+            return column_x(position) + LINE_OFFSET + line * PHASE_PITCH
+        return column_x(position) + LINE_OFFSET + 12 * PHASE_PITCH + SIGNAL_GAP + (line - 12) * LINE_PITCH
+
+    def phase_line(offset, bar):
+        return PHASE_ORDER.index((offset, bar))
 
     for cr in range(6):
         y = top - (cr + 1) * row.pitch
@@ -364,8 +376,8 @@ def draw_matrix(d, x0, top):
                 strap = row.sigstrap if index % 2 == 0 else row.crbus
                 d.square("via1", xc, y + sum(strap) / 2, 0.15)
 
-            # gate straps cross every line of the column; via2 on lines cr and 6 + cr
-            for bar, line in ((row.nbar, cr), (row.pbar, 6 + cr)):
+            # gate straps cross every line of the column; via2 on the row's own phase
+            for bar, line in ((row.nbar, phase_line(cr, False)), (row.pbar, phase_line(cr, True))):
                 yc = y + sum(bar) / 2
                 d.box("met2", cx + 0.15, yc - 0.24, cx + width - 0.15, yc + 0.24)
                 d.square("via2", line_x(position, line) + LINE_W / 2, yc, 0.2)
@@ -385,22 +397,21 @@ def draw_matrix(d, x0, top):
     d.box("met1", vdd_spine[0], bottom, vdd_spine[1], top - row.pitch + row.ntap[1] + 0.05)
     d.label("met1", "vdd", sum(vdd_spine) / 2, bottom + sum(row.ntap) / 2)
 
-    # phase buses below the rows; line k of position p carries phase (p + k) mod 6
+    # phase buses below the rows, in the same order as the lines
     bus_top = bottom - 1.0
-    bus_y = []
-    for bus in range(12):
-        y1 = bus_top - bus * 0.9
+    bus_y = {}
+    for bus, (phase, bar) in enumerate(PHASE_ORDER):
+        y1 = bus_top - bus * 1.1
         y0 = y1 - 0.5
-        bus_y.append((y0 + y1) / 2)
+        bus_y[phase, bar] = (y0 + y1) / 2
         d.box("met2", spine[0], y0, last, y1)
-        d.label("met2", phase_name(bus % 6, bus >= 6), spine[0] + 0.4, (y0 + y1) / 2)
-    lines_bottom = bus_y[-1] - 0.5
+        d.label("met2", phase_name(phase, bar), spine[0] + 0.4, (y0 + y1) / 2)
+    lines_bottom = min(bus_y.values()) - 0.5
     for position in range(6):
-        for line in range(12):
+        for line, (offset, bar) in enumerate(PHASE_ORDER):
             lx = line_x(position, line)
             d.box("met3", lx, lines_bottom, lx + LINE_W, top)
-            bus = (position + line) % 6 + (6 if line >= 6 else 0)
-            d.square("via2", lx + LINE_W / 2, bus_y[bus], 0.2)
+            d.square("via2", lx + LINE_W / 2, bus_y[(position + offset) % 6, bar], 0.2)
         for line in SHIELD_LINES:
             lx = line_x(position, line)
             d.box("met3", lx, lines_bottom, lx + LINE_W, top)
