@@ -5,13 +5,15 @@ import sys
 
 import klayout.db as db
 
-# switch matrix devices
+# switch matrix devices, as in the schematic
 NMOS_TYPE = "nfet_01v8_lvt"
 PMOS_TYPE = "pfet_01v8"
-NMOS_W = 30.0
+NMOS_W = 30.0  # 430 Ohm at mid-rail at ss_cold
 PMOS_W = 30.0
 NMOS_L = 0.15
 PMOS_L = 0.15
+# Every finger is a device of its own in the extracted netlist, which both sides of every
+# whole-filter bench simulate, so the gates have two fingers of 15 um.
 NMOS_FINGERS = 2
 PMOS_FINGERS = 2
 
@@ -150,7 +152,7 @@ def draw_unit(d, column, row, y0, side, offset, reach):
     x, y = unit_origin(column, row, y0)
     d.box("capm", x, y, x + UNIT, y + UNIT)
 
-    # landing 0.34 um inside the capm edge facing the stub
+    # landing 0.44 um inside the capm edge facing the stub
     if side in ("left", "right"):
         yc = y + UNIT / 2 + offset
         xc = x + UNIT - 0.74 if side == "right" else x + 0.74
@@ -362,7 +364,8 @@ def draw_matrix(d, x0, top):
 
             d.box("nsdm", dx - 0.125, ny0 - 0.125, dx + diffusion + 0.125, ny1 + 0.125)
             d.box("psdm", dx - 0.125, py0 - 0.125, dx + diffusion + 0.125, py1 + 0.125)
-            d.box("lvtn", dx - 0.18, ny0 - 0.18, dx + diffusion + 0.18, ny1 + 0.18)
+            if NMOS_TYPE.endswith("_lvt"):
+                d.box("lvtn", dx - 0.18, ny0 - 0.18, dx + diffusion + 0.18, ny1 + 0.18)
             if PMOS_TYPE.endswith("_lvt"):
                 d.box("lvtn", dx - 0.18, py0 - 0.18, dx + diffusion + 0.18, py1 + 0.18)
             centres = draw_diffusion(d, dx, ny0, ny1, fingers, slot, NMOS_L,
