@@ -28,7 +28,11 @@ table: rtl
 pytest:
 	python3 -m pytest -q tests
 
+# the drawn block's configuration runs on one core, which keeps KLayout's DRC on one thread
 signoff: rtl layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+	    case $$config in *_rotor.toml) cores="-j 1";; *) cores="";; esac; \
+	    signoff run $$config $$cores || exit 1; \
+	done
 
 test: pytest signoff
