@@ -15,21 +15,22 @@ vholdb holdbs vss pwl(0 0 0.5n 0 0.6n {vdd} 20.5n {vdd} 20.6n 0)
 rhold holds hold 200
 rholdb holdbs hold_b 200
 
-* Phases are all off until 25 ns, then phase p conducts in slots p and p + 6, through the
+* Every switch conducts in the operating point, which starts every node at vcm. Phases are
+* all off from 0.3 to 25 ns, then phase p conducts in slots p and p + 6, through the
 * 200 Ohm of a driver, 0.3 ns apart. The slots last 10 ns, twice the filter's phase, so that
 * every reading settles at ss_cold, where the matrix NMOS has little overdrive at vcm.
-vp0 p0s vss pwl(0 0 25.15n 0 25.25n {vdd} 34.75n {vdd} 34.85n 0 85.15n 0 85.25n {vdd} 94.75n {vdd} 94.85n 0)
-vp1 p1s vss pwl(0 0 35.15n 0 35.25n {vdd} 44.75n {vdd} 44.85n 0 95.15n 0 95.25n {vdd} 104.75n {vdd} 104.85n 0)
-vp2 p2s vss pwl(0 0 45.15n 0 45.25n {vdd} 54.75n {vdd} 54.85n 0 105.15n 0 105.25n {vdd} 114.75n {vdd} 114.85n 0)
-vp3 p3s vss pwl(0 0 55.15n 0 55.25n {vdd} 64.75n {vdd} 64.85n 0 115.15n 0 115.25n {vdd} 124.75n {vdd} 124.85n 0)
-vp4 p4s vss pwl(0 0 65.15n 0 65.25n {vdd} 74.75n {vdd} 74.85n 0 125.15n 0 125.25n {vdd} 134.75n {vdd} 134.85n 0)
-vp5 p5s vss pwl(0 0 75.15n 0 75.25n {vdd} 84.75n {vdd} 84.85n 0 135.15n 0 135.25n {vdd} 144.75n {vdd} 144.85n 0)
-vb0 b0s vss pwl(0 {vdd} 25.15n {vdd} 25.25n 0 34.75n 0 34.85n {vdd} 85.15n {vdd} 85.25n 0 94.75n 0 94.85n {vdd})
-vb1 b1s vss pwl(0 {vdd} 35.15n {vdd} 35.25n 0 44.75n 0 44.85n {vdd} 95.15n {vdd} 95.25n 0 104.75n 0 104.85n {vdd})
-vb2 b2s vss pwl(0 {vdd} 45.15n {vdd} 45.25n 0 54.75n 0 54.85n {vdd} 105.15n {vdd} 105.25n 0 114.75n 0 114.85n {vdd})
-vb3 b3s vss pwl(0 {vdd} 55.15n {vdd} 55.25n 0 64.75n 0 64.85n {vdd} 115.15n {vdd} 115.25n 0 124.75n 0 124.85n {vdd})
-vb4 b4s vss pwl(0 {vdd} 65.15n {vdd} 65.25n 0 74.75n 0 74.85n {vdd} 125.15n {vdd} 125.25n 0 134.75n 0 134.85n {vdd})
-vb5 b5s vss pwl(0 {vdd} 75.15n {vdd} 75.25n 0 84.75n 0 84.85n {vdd} 135.15n {vdd} 135.25n 0 144.75n 0 144.85n {vdd})
+vp0 p0s vss pwl(0 {vdd} 0.2n {vdd} 0.3n 0 25.15n 0 25.25n {vdd} 34.75n {vdd} 34.85n 0 85.15n 0 85.25n {vdd} 94.75n {vdd} 94.85n 0)
+vp1 p1s vss pwl(0 {vdd} 0.2n {vdd} 0.3n 0 35.15n 0 35.25n {vdd} 44.75n {vdd} 44.85n 0 95.15n 0 95.25n {vdd} 104.75n {vdd} 104.85n 0)
+vp2 p2s vss pwl(0 {vdd} 0.2n {vdd} 0.3n 0 45.15n 0 45.25n {vdd} 54.75n {vdd} 54.85n 0 105.15n 0 105.25n {vdd} 114.75n {vdd} 114.85n 0)
+vp3 p3s vss pwl(0 {vdd} 0.2n {vdd} 0.3n 0 55.15n 0 55.25n {vdd} 64.75n {vdd} 64.85n 0 115.15n 0 115.25n {vdd} 124.75n {vdd} 124.85n 0)
+vp4 p4s vss pwl(0 {vdd} 0.2n {vdd} 0.3n 0 65.15n 0 65.25n {vdd} 74.75n {vdd} 74.85n 0 125.15n 0 125.25n {vdd} 134.75n {vdd} 134.85n 0)
+vp5 p5s vss pwl(0 {vdd} 0.2n {vdd} 0.3n 0 75.15n 0 75.25n {vdd} 84.75n {vdd} 84.85n 0 135.15n 0 135.25n {vdd} 144.75n {vdd} 144.85n 0)
+vb0 b0s vss pwl(0 0 0.2n 0 0.3n {vdd} 25.15n {vdd} 25.25n 0 34.75n 0 34.85n {vdd} 85.15n {vdd} 85.25n 0 94.75n 0 94.85n {vdd})
+vb1 b1s vss pwl(0 0 0.2n 0 0.3n {vdd} 35.15n {vdd} 35.25n 0 44.75n 0 44.85n {vdd} 95.15n {vdd} 95.25n 0 104.75n 0 104.85n {vdd})
+vb2 b2s vss pwl(0 0 0.2n 0 0.3n {vdd} 45.15n {vdd} 45.25n 0 54.75n 0 54.85n {vdd} 105.15n {vdd} 105.25n 0 114.75n 0 114.85n {vdd})
+vb3 b3s vss pwl(0 0 0.2n 0 0.3n {vdd} 55.15n {vdd} 55.25n 0 64.75n 0 64.85n {vdd} 115.15n {vdd} 115.25n 0 124.75n 0 124.85n {vdd})
+vb4 b4s vss pwl(0 0 0.2n 0 0.3n {vdd} 65.15n {vdd} 65.25n 0 74.75n 0 74.85n {vdd} 125.15n {vdd} 125.25n 0 134.75n 0 134.85n {vdd})
+vb5 b5s vss pwl(0 0 0.2n 0 0.3n {vdd} 75.15n {vdd} 75.25n 0 84.75n 0 84.85n {vdd} 135.15n {vdd} 135.25n 0 144.75n 0 144.85n {vdd})
 rp0 p0s ph0 200
 rp1 p1s ph1 200
 rp2 p2s ph2 200
