@@ -35,7 +35,7 @@ xrotorn vdd vss gn h1n h2n h3n h4n vcm ph0 ph1 ph2 ph3 ph4 ph5 ph0_b ph1_b ph2_b
 xhistp vdd vss h1p h2p h3p h4p vcm hold hold_b crlpf_history
 xhistn vdd vss h1n h2n h3n h4n vcm hold hold_b crlpf_history
 
-.options klu bypass=0 reltol=2e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-15 method=gear
+.options method=gear
 .control
 set num_threads=1
 set wr_singlescale
