@@ -2,23 +2,35 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from crlpf_measure import posts  # noqa: E402
 from crlpf_measure.bench import ENABLE, GATE_BIAS  # noqa: E402
 from crlpf_measure.rawfile import read_raw  # noqa: E402
 
-CM_STEP = 2.3025e-6
-RECORD = 600e-9
+# tone plan of startup.sp
+WINDOW = 0.9e-6
+TONES = np.array([1, 2, 3, 4, 6, 9]) / WINDOW
+SETTLE = 0.3e-6
+VOLTAGE_START = 2.15e-6
+CURRENT_START = 3.35e-6
+VOLTAGE_TONE = 2e-3
+CURRENT_TONE = 100e-9
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 data = read_raw(folder / "startup.raw")
-figures = posts.common_mode(data, vdd, ENABLE + 2e-6, CM_STEP, RECORD,
-                            ("v(xdut.gp)", "v(xdut.gn)"))
+figures = posts.common_mode(data, vdd, ENABLE + 2e-6)
+figures.update(posts.loop_gain(
+    data, vdd, TONES,
+    (VOLTAGE_START + SETTLE, VOLTAGE_START + SETTLE + WINDOW),
+    (CURRENT_START + SETTLE, CURRENT_START + SETTLE + WINDOW),
+    VOLTAGE_TONE, CURRENT_TONE))
 gate_error, hold_fall = posts.bias_error_at_hold_fall(data, vdd, GATE_BIAS)
 
 print("note: figures from a transient of the whole filter, every analog block as transistors")
-for name in ("cm_offset_mv", "cm_error_mv", "cm_natural_mhz", "cm_damping", "pm_deg"):
-    print(f"{name} = {figures[name]:.5g}")
+for name, value in figures.items():
+    print(f"{name} = {value:.5g}")
 print(f"gate_error_mv = {1e3 * gate_error:.4g}")
 print(f"hold_fall_ns = {1e9 * hold_fall:.5g}")

@@ -55,3 +55,65 @@ def test_common_mode_window_past_the_record_fails(tmp_path):
     data = record(tmp_path / "s.raw", (0.0,))
     with pytest.raises(stages.MeasurementError, match="does not cover"):
         posts.common_mode_error(data, VDD, 2.99e-6)
+
+
+WINDOW = 0.9e-6
+TONES = np.array([1, 2, 3, 4, 6, 9]) / WINDOW
+VOLTAGE_WINDOW = (2.45e-6, 3.35e-6)
+CURRENT_WINDOW = (3.65e-6, 4.55e-6)
+
+
+def loop_record(path, gain=10.0, driver_pole=0.5e6, load_pole=4e6, voltage=2e-3, current=100e-9):
+    """Break-point waveforms of a driver -gain/(1 + s/driver_pole) behind 40k into a capacitor."""
+    time = np.arange(0, 4.56e-6, 0.1e-9)
+    s = 2j * np.pi * TONES
+    driver = -gain / (1 + s / (2 * np.pi * driver_pole))
+    source = 40e3
+    load = 1 / (s / (2 * np.pi * load_pole * source))
+    load_voltage = voltage / (1 - driver + source / load)
+    node = current / (1 / load + (1 - driver) / source)
+
+    def tones(phasors, start, stop):
+        wave = np.zeros_like(time)
+        for frequency, value in zip(TONES, phasors):
+            wave += np.real(value * np.exp(2j * np.pi * frequency * time))
+        return np.where((time >= start) & (time < stop + 1e-9), wave, 0.0)
+
+    x_voltage = tones(load_voltage, 2.15e-6, 3.35e-6)
+    y_voltage = tones(load_voltage - voltage, 2.15e-6, 3.35e-6)
+    x_voltage += tones(node, 3.35e-6, 4.55e-6)
+    y_voltage += tones(node, 3.35e-6, 4.55e-6)
+    vectors = {
+        "time": time,
+        "v(clk)": np.where((time % 5e-9) < 2.5e-9, VDD, 0.0),
+        "v(vcmfb_x)": 0.5 + x_voltage,
+        "v(vcmfb_y)": 0.5 + y_voltage,
+        "i(vix)": tones(node / load, 3.35e-6, 4.55e-6),
+        "i(viy)": tones(np.full(len(TONES), current), 3.35e-6, 4.55e-6),
+    }
+    write_raw(path, vectors)
+    s_fine = 2j * np.pi * np.logspace(5, 8, 20001)
+    loop = gain / (1 + s_fine / (2 * np.pi * driver_pole)) / (1 + s_fine / (2 * np.pi * load_pole))
+    index = np.argmin(np.abs(np.abs(loop) - 1))
+    return read_raw(path), abs(s_fine[index]) / (2 * np.pi), 180 + np.degrees(np.angle(loop[index]))
+
+
+@pytest.mark.parametrize("poles", [(0.5e6, 4e6), (4e6, 0.5e6)])
+def test_loop_gain_from_the_break_point(tmp_path, poles):
+    data, unity, margin = loop_record(tmp_path / "l.raw", driver_pole=poles[0], load_pole=poles[1])
+    figures = posts.loop_gain(data, VDD, TONES, VOLTAGE_WINDOW, CURRENT_WINDOW, 2e-3, 100e-9)
+    assert figures["crossover_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_loop_gain_with_the_wrong_tone_amplitude_fails(tmp_path):
+    data, _, _ = loop_record(tmp_path / "l.raw", voltage=1e-3)
+    with pytest.raises(stages.MeasurementError, match="series voltage"):
+        posts.loop_gain(data, VDD, TONES, VOLTAGE_WINDOW, CURRENT_WINDOW, 2e-3, 100e-9)
+
+
+def test_loop_gain_without_the_current_probe_fails(tmp_path):
+    data, _, _ = loop_record(tmp_path / "l.raw")
+    del data["i(vix)"]
+    with pytest.raises(Exception, match="i\\(vix\\)"):
+        posts.loop_gain(data, VDD, TONES, VOLTAGE_WINDOW, CURRENT_WINDOW, 2e-3, 100e-9)

@@ -82,23 +82,45 @@ def bias_error_at_hold_fall(data, vdd, pairs, after=0.0, gate_delay=20e-9, bias_
     return float(max(errors)), instant
 
 
-def common_mode(data, vdd, settle_time, step_time, record, sense):
-    """Output common-mode error at settle_time and the CMFB phase margin."""
-    time = vector(data, "time")
+def common_mode(data, vdd, settle_time):
+    """Signed and absolute output common-mode error at settle_time, in mV."""
     offset = common_mode_error(data, vdd, settle_time)
+    return {"cm_offset_mv": 1e3 * offset, "cm_error_mv": 1e3 * abs(offset)}
 
+
+def loop_gain(data, vdd, frequencies, voltage_window, current_window, voltage, current):
+    """Crossover and phase margin of the common-mode loop opened at vcmfb.
+
+    voltage_window and current_window are the (start, stop) of the fits with
+    the series and the shunt tones on; voltage and current are the set
+    amplitude of every tone.
+    """
+    time = vector(data, "time")
     edges = _phase_ends(data, vdd)
-    after = edges[(edges > step_time) & (edges <= step_time + record)]
-    sensed = 0.5 * (vector(data, sense[0]) + vector(data, sense[1]))
-    natural, damping = cmfb.second_order_fit(stages.sample(time, sensed, after[1:]),
-                                             stages.PHASE_SECONDS)
-    return {
-        "cm_offset_mv": 1e3 * offset,
-        "cm_error_mv": 1e3 * abs(offset),
-        "cm_natural_mhz": natural / (2 * np.pi * 1e6),
-        "cm_damping": damping,
-        "pm_deg": cmfb.phase_margin_deg(damping),
-    }
+
+    def fitted(values, window):
+        return cmfb.phasors(edges, stages.sample(time, values, edges), frequencies, *window)
+
+    load_side = vector(data, "v(vcmfb_x)")
+    driver_side = vector(data, "v(vcmfb_y)")
+    load_current = vector(data, "i(vix)")
+    injected = vector(data, "i(viy)")
+
+    voltage_x = fitted(load_side, voltage_window)
+    voltage_y = fitted(driver_side, voltage_window)
+    cmfb.check_injection(fitted(load_side - driver_side, voltage_window), voltage, "series voltage")
+    current_x = fitted(load_current, current_window)
+    current_y = fitted(injected - load_current, current_window)
+    cmfb.check_injection(fitted(injected, current_window), current, "shunt current")
+
+    ratio = cmfb.return_ratio(voltage_x, voltage_y, current_x, current_y)
+    unity, margin = cmfb.crossover(frequencies, ratio)
+    figures = {"crossover_mhz": unity / 1e6, "pm_deg": margin}
+    for frequency, value in zip(frequencies, ratio):
+        label = f"{frequency / 1e6:.2f}".replace(".", "p")
+        figures[f"loop_db_{label}mhz"] = 20 * np.log10(abs(value))
+        figures[f"loop_deg_{label}mhz"] = float(np.degrees(np.angle(value)))
+    return figures
 
 
 def rejection(raw_tone, raw_null, vdd, step_time, step_amplitude, tone_start,
