@@ -48,6 +48,11 @@ viy inject vcmfb_y 0
 
 .tran 1n 4.55u 0 uic
 .control
+* processor time of this ngspice process, in /proc ticks of 10 ms
+set self = ( `exec cat /proc/self/stat` )
+set usage = ( `cat /proc/$self[4]/stat` )
+let cpu_start = $usage[14] + $usage[15]
+
 save v(clk) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.hold) v(xdut.vbn) v(xdut.vbp)
 + v(xdut.xgm.gate_np) v(xdut.xgm.gate_nn) v(xdut.xgm.gate_pp) v(xdut.xgm.gate_pn)
 + v(vcmfb_x) v(vcmfb_y) i(vix) i(viy)
@@ -55,5 +60,9 @@ run
 write startup.raw v(clk) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.hold) v(xdut.vbn) v(xdut.vbp)
 + v(xdut.xgm.gate_np) v(xdut.xgm.gate_nn) v(xdut.xgm.gate_pp) v(xdut.xgm.gate_pn)
 + v(vcmfb_x) v(vcmfb_y) i(vix) i(viy)
+
+set usage = ( `cat /proc/$self[4]/stat` )
+let cpu_s = ($usage[14] + $usage[15] - cpu_start) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 .end

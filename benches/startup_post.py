@@ -17,6 +17,7 @@ VOLTAGE_START = 2.15e-6
 CURRENT_START = 3.35e-6
 VOLTAGE_TONE = 2e-3
 CURRENT_TONE = 100e-9
+SIMULATED_US = 4.55
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -34,3 +35,4 @@ for name, value in figures.items():
     print(f"{name} = {value:.5g}")
 print(f"gate_error_mv = {1e3 * gate_error:.4g}")
 print(f"hold_fall_ns = {1e9 * hold_fall:.5g}")
+print(f"cpu_s_per_us = {posts.printed(folder / 'run.log', 'cpu_s') / SIMULATED_US:.4g}")
