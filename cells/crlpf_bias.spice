@@ -55,9 +55,9 @@ xndiob ndiob vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=3.5 m=9 mult=9 ad=8.7 as
 xndiobsw vbn boost ndiob vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * vcm divider, 1.25k thevenin
-* The reset charge of both rotors flows into vcm. Through 5k it raised vcm, and the
-* output with it, by 6 mV with a 0.8 us time constant after hold fell, so the divider
-* is four of the old ones in parallel, and so are its enable switches. The pmos
+* The reset charge of both rotors flows into vcm. Through 5k it held vcm about 6 mV
+* high, reached with a 0.8 us time constant after hold fell, so the divider is four
+* of the old ones in parallel, and so are its enable switches. The pmos
 * switches are 4.2 times wider than the nmos for equal on-resistance at tt.
 xvcmswp vcmtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=272 l=0.15 ad=78.88 as=78.88 pd=544.58 ps=544.58
 xrvcmt vcmtop vcm vss sky130_fd_pr__res_high_po w=5.64 l=43.2

@@ -12,14 +12,16 @@ xm2 vcmfb vcmref tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=
 xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xm4 vcmfb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* tail, five times ibias at all times
-* The fivefold current once served only the start-up window, and ending it at
-* hold fall moved the ota output by some 200 mV.
+* tail, five times ibias
+* The fivefold current lets the cmfb recover within the start-up window after the
+* outputs overshoot at enable. It stays on after hold, because ending it at hold
+* fall moved the ota output by some 200 mV.
 xm5 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * compensation
-* Cc is about five times the trim gates, so that the zero near 0.43 MHz is not
-* cancelled by the pole of rz with the gate capacitance.
+* Cc of 10 pF puts the zero near 0.43 MHz. With 2.5 pF, the pole of rz with some
+* 1.5 pF of trim gates nearly cancelled the zero, and the loop had 33 degrees of
+* phase margin at tt.
 xrz vcmfb comp vss sky130_fd_pr__res_high_po w=0.35 l=40
 xccomp1 comp vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
