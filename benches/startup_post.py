@@ -22,12 +22,12 @@ SIMULATED_US = 4.55
 folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 data = read_raw(folder / "startup.raw")
-figures = posts.common_mode(data, vdd, ENABLE + 2e-6)
+current_window = (CURRENT_START + SETTLE, CURRENT_START + SETTLE + WINDOW)
+figures = posts.common_mode(data, vdd, ENABLE + 2e-6, current_window)
 figures.update(posts.loop_gain(
     data, vdd, TONES,
     (VOLTAGE_START + SETTLE, VOLTAGE_START + SETTLE + WINDOW),
-    (CURRENT_START + SETTLE, CURRENT_START + SETTLE + WINDOW),
-    VOLTAGE_TONE, CURRENT_TONE))
+    current_window, VOLTAGE_TONE, CURRENT_TONE))
 gate_error, hold_fall = posts.bias_error_at_hold_fall(data, vdd, GATE_BIAS)
 
 print("note: figures from a transient of the whole filter, every analog block as transistors")

@@ -117,3 +117,11 @@ def test_loop_gain_without_the_current_probe_fails(tmp_path):
     del data["i(vix)"]
     with pytest.raises(Exception, match="i\\(vix\\)"):
         posts.loop_gain(data, VDD, TONES, VOLTAGE_WINDOW, CURRENT_WINDOW, 2e-3, 100e-9)
+
+
+@pytest.mark.parametrize("offset", [0.004, -0.002])
+def test_settled_common_mode_keeps_its_sign(tmp_path, offset):
+    data = record(tmp_path / "s.raw", (0.0,), offset=offset)
+    figures = posts.common_mode(data, VDD, 2.1e-6, (2.5e-6, 2.9e-6))
+    assert figures["cm_settled_mv"] == pytest.approx(1e3 * offset, abs=1e-6)
+    assert figures["cm_error_mv"] == pytest.approx(1e3 * abs(offset), abs=1e-6)

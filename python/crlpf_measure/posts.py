@@ -82,10 +82,17 @@ def bias_error_at_hold_fall(data, vdd, pairs, after=0.0, gate_delay=20e-9, bias_
     return float(max(errors)), instant
 
 
-def common_mode(data, vdd, settle_time):
-    """Signed and absolute output common-mode error at settle_time, in mV."""
+def common_mode(data, vdd, settle_time, settled_window):
+    """Output common-mode error at settle_time, signed and absolute, in mV.
+
+    cm_settled_mv is the signed mean over settled_window, which must hold
+    whole periods of any tone then running.
+    """
     offset = common_mode_error(data, vdd, settle_time)
-    return {"cm_offset_mv": 1e3 * offset, "cm_error_mv": 1e3 * abs(offset)}
+    time = vector(data, "time")
+    output = 0.5 * (vector(data, "v(outp)") + vector(data, "v(outn)"))
+    settled = stages.window_mean(time, output, *settled_window) - vdd / 2
+    return {"cm_offset_mv": 1e3 * offset, "cm_error_mv": 1e3 * abs(offset), "cm_settled_mv": 1e3 * settled}
 
 
 def loop_gain(data, vdd, frequencies, voltage_window, current_window, voltage, current):
