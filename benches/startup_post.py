@@ -23,7 +23,9 @@ folder = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 data = read_raw(folder / "startup.raw")
 current_window = (CURRENT_START + SETTLE, CURRENT_START + SETTLE + WINDOW)
-figures = posts.common_mode(data, vdd, ENABLE + 2e-6, current_window)
+
+# the last time point can fall a few fs short of the transient's end
+figures = posts.common_mode(data, vdd, ENABLE + 2e-6, (current_window[0], current_window[1] - 1e-11))
 figures.update(posts.loop_gain(
     data, vdd, TONES,
     (VOLTAGE_START + SETTLE, VOLTAGE_START + SETTLE + WINDOW),
