@@ -41,16 +41,24 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
 }
 LABEL_DATATYPE = 5
 
 GRID = 0.005
 
-# channel: six Cr tracks between seven vss shields, 1.4 um clear of every capm
-CHANNEL_MARGIN = 1.4
+# Channel: six Cr tracks between seven vss shields, all on met4, so that no met3 runs between
+# the capacitor columns. Each unit reaches its track over the others on a met5 bridge.
+# A met4 track still sees the met3 bottom plates past its shield. With the first shield
+# 1.4 um from the capm, the outer tracks carried 0.2 fF more to vss than the inner ones.
+CHANNEL_MARGIN = 3.8
 TRACK_W = 0.4
 TRACK_PITCH = 2.4
+BRIDGE_OFFSET = 2.0
+BRIDGE_W = 1.6
+VIA4 = 0.8
 CHANNEL = 2 * CHANNEL_MARGIN + 6 * TRACK_PITCH + TRACK_W
 FILLED_GAP = 2.0
 ROW_PITCH = UNIT + 2.0
@@ -185,6 +193,16 @@ def draw_array(d, y0):
     d.box("met3", -1.64, top + 0.14, right + 1.64, top + 2.6)
     d.label("met3", "vss", right / 2, top + 1.4)
 
+    # A vss tie in every row gap of every sheet splits Magic's met3 tiles row by row. A sheet
+    # edge that faces a channel was otherwise one tile over all rows, and Magic 8.3.629 then
+    # segfaulted at random in the capm.11 check of that edge (about 1 run in 6).
+    for first in (0, 2, 4):
+        xc = column_left(first) + UNIT + FILLED_GAP / 2
+        for row in range(RING_ROWS - 1):
+            yc = y0 + row * ROW_PITCH + UNIT + (ROW_PITCH - UNIT) / 2
+            d.square("via3", xc, yc, 0.2)
+            d.square("met4", xc, yc, 0.6)
+
     # dummies, top plate to the bottom plate
     for column in range(RING_COLUMNS):
         for row in range(RING_ROWS):
@@ -206,7 +224,7 @@ def draw_array(d, y0):
                 via3_block(d, x + UNIT / 2, y - 0.8)
             draw_unit(d, column, row, y0, side, 0.0, reach)
 
-    # Cr units: two inner columns beside each channel, stubs to track j
+    # Cr units: two inner columns beside each channel, bridges to track j
     placements = [
         (1, CHANNEL_A, "right", FIRST_COLUMN),
         (2, CHANNEL_A, "left", SECOND_COLUMN),
@@ -215,16 +233,28 @@ def draw_array(d, y0):
     ]
     for column, channel, side, rows in placements:
         for cr in range(6):
-            tx = track_x(channel, cr)
-            row = 1 + rows[cr]
-            # stubs from the two sides of a channel sit at different heights
-            offset = 1.0 if side == "right" else -1.0
-            reach = tx + TRACK_W if side == "right" else tx
-            draw_unit(d, column, row, y0, side, offset, reach)
-            _, y = unit_origin(column, row, y0)
-            yc = y + UNIT / 2 + offset
-            d.square("via3", tx + TRACK_W / 2, yc - 0.2, 0.2)
-            d.square("via3", tx + TRACK_W / 2, yc + 0.2, 0.2)
+            draw_bridge(d, column, 1 + rows[cr], y0, side, track_x(channel, cr) + TRACK_W / 2)
+
+
+def draw_bridge(d, column, row, y0, side, track_centre):
+    """Top plate landing of one Cr unit and its met5 bridge to the track."""
+    x, y = unit_origin(column, row, y0)
+    d.box("capm", x, y, x + UNIT, y + UNIT)
+
+    # bridges from the two sides of a channel sit at different heights
+    direction = 1 if side == "right" else -1
+    yc = y + UNIT / 2 + direction * BRIDGE_OFFSET
+    xc = x + UNIT - 0.74 if side == "right" else x + 0.74
+    via3_block(d, xc, yc)
+
+    # via4 beside the via3 block, still over the capm
+    landing = xc - direction * 0.75
+    d.square("via4", landing, yc, VIA4)
+    d.box("met4", landing - direction * 0.59, yc - 0.59, xc + direction * 0.4, yc + 0.59)
+    d.box("met5", landing - direction * 0.71, yc - BRIDGE_W / 2,
+          track_centre + direction * 0.71, yc + BRIDGE_W / 2)
+    d.square("via4", track_centre, yc, VIA4)
+    d.square("met4", track_centre, yc, VIA4 + 0.38)
 
 
 # switch matrix
@@ -351,8 +381,13 @@ def draw_matrix(d, x0, top):
 
         # Cr bus across the whole row, from the array's channel A tracks
         d.box("met2", shield_x(CHANNEL_A, 0) - 0.3, y + row.crbus[0], last, y + row.crbus[1])
+        # via2 on the bus, via3 just above it into the met4 track
         for channel in (CHANNEL_A, CHANNEL_B):
-            d.square("via2", track_x(channel, cr) + TRACK_W / 2, y + sum(row.crbus) / 2, 0.2)
+            tx = track_x(channel, cr) + TRACK_W / 2
+            yc = y + sum(row.crbus) / 2
+            d.square("via2", tx, yc, 0.2)
+            d.box("met3", tx - 0.2, yc - 0.2, tx + 0.2, yc + 0.85)
+            d.square("via3", tx, yc + 0.55, 0.2)
 
         for position in range(6):
             cx = column_x(position)
@@ -410,6 +445,9 @@ def draw_matrix(d, x0, top):
         d.box("met2", spine[0], y0, last, y1)
         d.label("met2", phase_name(phase, bar), spine[0] + 0.4, (y0 + y1) / 2)
     lines_bottom = min(bus_y.values()) - 0.5
+
+    # vss on met3 beside the first column, so its ph0 line sees no Cr track of channel B
+    d.box("met3", spine[0], lines_bottom, spine[1], top + 2.2)
     for position in range(6):
         for line, (offset, bar) in enumerate(PHASE_ORDER):
             lx = line_x(position, line)
@@ -441,10 +479,12 @@ def draw(path):
     for channel in (CHANNEL_A, CHANNEL_B):
         for cr in range(6):
             tx = track_x(channel, cr)
-            d.box("met3", tx, track_end, tx + TRACK_W, track_top)
+            d.box("met4", tx, track_end, tx + TRACK_W, track_top)
         for shield in range(7):
             sx = shield_x(channel, shield)
-            d.box("met3", sx, track_end, sx + TRACK_W, shield_top)
+            d.box("met4", sx, track_end, sx + TRACK_W, shield_top)
+            for yc in (shield_top - 0.25, shield_top - 0.65):
+                d.square("via3", sx + TRACK_W / 2, yc, 0.2)
 
     # vss spine up to the bottom plate of column 4
     top = matrix_top + 2.2
