@@ -16,6 +16,9 @@ PMOS_L = 0.15
 # whole-filter bench simulate, so the gates have two fingers of 15 um.
 NMOS_FINGERS = 2
 PMOS_FINGERS = 2
+# Fingers longer than this get an n-tap beside them, as the taps at their ends are then
+# more than 15 um from their middle (LU.3).
+SIDE_TAP_FINGER = 20.0
 
 # unit capacitor, four per Cr
 UNIT = 12.6
@@ -338,6 +341,17 @@ def draw_tap(d, x0, x1, y0, y1, implant, contacted=True):
     d.box("li1", centres[0] - 0.165, yc - 0.085, centres[-1] + 0.165, yc + 0.085)
 
 
+def draw_side_tap(d, x0, y0, y1, contact_y0, contact_y1):
+    """N-tap along a PMOS from the row's gap tap to its top tap, tied to vdd through the well."""
+    d.box("tap", x0, y0, x0 + 0.41, y1)
+    d.box("nsdm", x0 - 0.125, y0 - 0.125, x0 + 0.535, y1 + 0.125)
+    xc = x0 + 0.205
+    centres = cut_row(contact_y0, contact_y1, 0.17, 0.34, 0.12)
+    for yc in centres:
+        d.square("licon", xc, yc, 0.17)
+    d.box("li1", xc - 0.085, centres[0] - 0.165, xc + 0.085, centres[-1] + 0.165)
+
+
 def draw_matrix(d, x0, top):
     """Six rows of six transmission gates under the phase buses and signal lines."""
     row = Row()
@@ -407,6 +421,9 @@ def draw_matrix(d, x0, top):
                                      (y + row.nbar[0], y + row.nbar[1]), True)
             draw_diffusion(d, dx, py0, py1, fingers, slot, PMOS_L,
                            (y + row.pbar[0], y + row.pbar[1]), False)
+            if row.pw_finger > SIDE_TAP_FINGER:
+                for tx in (dx - 0.63 - 0.41, dx + diffusion + 0.63):
+                    draw_side_tap(d, tx, y + row.gap_ntap[0], y + row.ntap[1], py0, py1)
 
             # S/D straps: even columns to the signal line, odd ones to Cr
             for index, xc in enumerate(centres):
