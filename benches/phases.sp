@@ -45,7 +45,7 @@ let vtn = @m.xrefn.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vtp = @m.xrefp.msky130_fd_pr__pfet_01v8[vth]
 echo "vth_n_v = $&vtn"
 echo "vth_p_v = $&vtp"
-tran 10p 220n 0 10p
+tran 20p 170n
 set wr_singlescale
 set wr_vecnames
 wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph0_b) v(ph1_b) v(ph2_b) v(ph3_b) v(ph4_b) v(ph5_b) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) i(vddp) v(hold) v(hold_b)

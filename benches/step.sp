@@ -27,5 +27,6 @@ write step.raw v(clk) v(inp) v(inn) v(xdut.gp) v(xdut.gn) v(xdut.h1p) v(xdut.h1n
 set usage = ( `cat /proc/$self[4]/stat` )
 let cpu_s = ($usage[14] + $usage[15] - cpu_start) / 100
 echo "cpu_s = $&cpu_s"
+rusage all
 .endc
 .end
