@@ -24,3 +24,8 @@ signoff: rtl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff
+
+# step and startup again at the default and a tight reltol, runs under build/accuracy, not part of test
+.PHONY: accuracy
+accuracy: rtl
+	python3 benches/accuracy.py

@@ -1,0 +1,141 @@
+"""Reruns the step and startup benches at looser and tighter tolerances.
+
+Each figure that a row judges is compared with its value at the deck's own
+tolerances, and its move with a tenth of that row's margin. Every run lands
+under build/. Not part of make test.
+"""
+
+import os
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+from crlpf_measure import accuracy  # noqa: E402
+from crlpf_measure.stages import MeasurementError  # noqa: E402
+
+CONFIG = ROOT / "signoff" / "crlpf.toml"
+WORK = ROOT / "build" / "accuracy"
+CORNERS = ("tt", "ff_hot")
+PLAN = {"step": ("deck", "default"), "startup": ("deck", "default", "fine")}
+JOBS = int(os.environ.get("ACCURACY_JOBS", "2"))
+
+
+def load_config():
+    config = tomllib.loads(CONFIG.read_text())
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    benches = {bench["name"]: bench for bench in config.get("bench", [])}
+    specs = limits.get("spec", []) + config.get("spec", [])
+    return config, benches, specs
+
+
+def quoted(values):
+    return "[" + ", ".join(f'"{value}"' for value in values) + "]"
+
+
+def prepare(config, bench, variant, corner):
+    """Writes the deck variant and a configuration of its own, returns its name."""
+    name = f"accuracy_{bench['name']}_{variant}_{corner}"
+    deck_text = (ROOT / bench["deck"]).read_text()
+    if variant != "deck":
+        deck_text = accuracy.with_tolerances(deck_text, accuracy.VARIANTS[variant])
+    deck = WORK / f"{bench['name']}_{variant}.sp"
+    deck.write_text(deck_text)
+
+    library = config["library"]
+    lines = [f'include = "{config["include"]}"', f'name = "{name}"', "", "[library]",
+             f"cells = {quoted(library['cells'])}", f'schematic = "{library["schematic"]}"', "",
+             "[[bench]]", f'name = "{bench["name"]}"', f'deck = "{deck.relative_to(ROOT)}"',
+             f'post = "{bench["post"]}"', f"minutes = {bench.get('minutes', 30) * 3}"]
+    (WORK / f"{name}.toml").write_text("\n".join(lines) + "\n")
+    return name
+
+
+def run(job):
+    name, bench, corner = job
+    log = WORK / f"{name}.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(["signoff", "sim", str((WORK / f"{name}.toml").relative_to(ROOT)), bench,
+                                 "--corner", corner, "--samples", "0"],
+                                cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+    folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner
+    if status != 0:
+        raise MeasurementError(f"{name} failed with status {status}, see {log}")
+    text = ""
+    for part in ("run.log", "post.log"):
+        if not (folder / part).is_file():
+            raise MeasurementError(f"{name}: {folder / part} is missing")
+        text += (folder / part).read_text(errors="replace")
+    figures = accuracy.printed_figures(text)
+    if not figures:
+        raise MeasurementError(f"{name}: no figure printed, see {folder}")
+    return figures
+
+
+def main():
+    config, benches, specs = load_config()
+    WORK.mkdir(parents=True, exist_ok=True)
+    jobs = []
+    for bench_name, variants in PLAN.items():
+        if bench_name not in benches:
+            raise MeasurementError(f"{CONFIG} has no bench {bench_name}")
+        for corner in CORNERS:
+            for variant in variants:
+                name = prepare(config, benches[bench_name], variant, corner)
+                jobs.append(((bench_name, corner, variant), (name, bench_name, corner)))
+
+    # the slowest variants first
+    order = {"fine": 0, "default": 1, "deck": 2}
+    jobs.sort(key=lambda job: order[job[0][2]])
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = {key: pool.submit(run, job) for key, job in jobs}
+    failures = []
+    results = {}
+    for key, future in futures.items():
+        try:
+            results[key] = future.result()
+        except MeasurementError as error:
+            failures.append(str(error))
+    if failures:
+        raise SystemExit("accuracy: " + "\n accuracy: ".join(failures))
+
+    table = ["| bench | corner | row | figure | deck | " + " | ".join(
+        f"{variant} move" for variant in ("default", "fine")) + " | margin | tenth | verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for bench_name, variants in PLAN.items():
+        for corner in CORNERS:
+            reference = results[(bench_name, corner, "deck")]
+            others = {variant: results[(bench_name, corner, variant)] for variant in variants
+                      if variant != "deck"}
+            rows = accuracy.rows_for(specs, bench_name, corner)
+            for line in accuracy.compare(reference, others, rows):
+                moves = [f"{line['moves'][variant]:+.4g}" if variant in line["moves"] else ""
+                         for variant in ("default", "fine")]
+                verdict = line["verdict"]
+                if verdict == "moves too far":
+                    misses.append(f"{bench_name} {corner} {line['row']}")
+                table.append(f"| {bench_name} | {corner} | {line['row']} | {line['figure']} | "
+                             f"{line['deck']:.4g} | {' | '.join(moves)} | {line['margin']:.4g} | "
+                             f"{line['margin'] / 10:.3g} | {verdict} |")
+            if "cpu_s_per_us" in reference:
+                speeds = ", ".join(f"{variant} {results[(bench_name, corner, variant)]['cpu_s_per_us']:.4g}"
+                                   for variant in variants
+                                   if "cpu_s_per_us" in results[(bench_name, corner, variant)])
+                table.append(f"| {bench_name} | {corner} | | cpu_s_per_us | {speeds} | | | | | |")
+    text = "\n".join(table) + "\n"
+    (WORK / "table.md").write_text(text)
+    print(text, end="")
+    if misses:
+        raise SystemExit("accuracy: a tolerance moves a figure past a tenth of its margin: "
+                         + ", ".join(misses))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        raise SystemExit(f"accuracy: {error}")
