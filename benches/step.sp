@@ -20,9 +20,7 @@ save v(clk) v(inp) v(inn) v(xdut.gp) v(xdut.gn) v(xdut.h1p) v(xdut.h1n) v(xdut.h
 + v(xdut.h3p) v(xdut.h3n) v(outp) v(outn) i(vdd) v(xdut.hold) v(xdut.vbn) v(xdut.vbp)
 + v(xdut.xgm.gate_np) v(xdut.xgm.gate_nn) v(xdut.xgm.gate_pp) v(xdut.xgm.gate_pn)
 run
-write step.raw v(clk) v(inp) v(inn) v(xdut.gp) v(xdut.gn) v(xdut.h1p) v(xdut.h1n) v(xdut.h2p) v(xdut.h2n)
-+ v(xdut.h3p) v(xdut.h3n) v(outp) v(outn) i(vdd) v(xdut.hold) v(xdut.vbn) v(xdut.vbp)
-+ v(xdut.xgm.gate_np) v(xdut.xgm.gate_nn) v(xdut.xgm.gate_pp) v(xdut.xgm.gate_pn)
+write step.raw
 
 set usage = ( `cat /proc/$self[4]/stat` )
 let cpu_s = ($usage[14] + $usage[15] - cpu_start) / 100
