@@ -87,9 +87,10 @@ def main():
                 name = prepare(config, benches[bench_name], variant, corner)
                 jobs.append(((bench_name, corner, variant), (name, bench_name, corner)))
 
-    # the slowest variants first
-    order = {"fine": 0, "default": 1, "deck": 2}
-    jobs.sort(key=lambda job: order[job[0][2]])
+    # longest runs first, the step at the deck's tolerances early as the speed reference
+    order = [("startup", "tt", "fine"), ("step", "tt", "deck"), ("startup", "ff_hot", "fine"),
+             ("step", "tt", "default"), ("step", "ff_hot", "deck"), ("step", "ff_hot", "default")]
+    jobs.sort(key=lambda job: order.index(job[0]) if job[0] in order else len(order))
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         futures = {key: pool.submit(run, job) for key, job in jobs}
     failures = []

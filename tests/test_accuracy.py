@@ -75,6 +75,11 @@ def test_small_move_holds_and_missed_row_is_named():
     assert held[0]["verdict"] == "holds"
     missed = accuracy.compare({"cm_error_mv": 10.8}, {"default": {"cm_error_mv": 10.7}}, rows)
     assert missed[0]["verdict"] == "row missed"
+    rows = [("phase_overlap", "overlap_max_ps", None, 0)]
+    assert accuracy.compare({"overlap_max_ps": 0.0}, {"default": {"overlap_max_ps": 0.0}},
+                            rows)[0]["verdict"] == "holds"
+    assert accuracy.compare({"overlap_max_ps": 0.0}, {"default": {"overlap_max_ps": 3.0}},
+                            rows)[0]["verdict"] == "moves too far"
 
 
 def test_missing_figure_fails():

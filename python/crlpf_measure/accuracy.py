@@ -95,6 +95,6 @@ def compare(reference, variants, rows):
             "moves": moves,
             "largest": largest,
             "margin": room,
-            "verdict": "row missed" if room <= 0 else ("holds" if largest < room / 10 else "moves too far"),
+            "verdict": "row missed" if room < 0 else ("holds" if largest <= room / 10 else "moves too far"),
         })
     return lines
