@@ -54,16 +54,17 @@ def prepare(config, bench, variant, corner):
     return name
 
 
-def run(job):
+def run(job, simulate=True):
     name, bench, corner = job
     log = WORK / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["signoff", "sim", str((WORK / f"{name}.toml").relative_to(ROOT)), bench,
-                                 "--corner", corner, "--samples", "0"],
-                                cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+    if simulate:
+        # signoff sim exits non-zero for a missed or unmeasured row as well, so a
+        # failed run shows as missing logs or figures below
+        with open(log, "w") as handle:
+            subprocess.run(["signoff", "sim", str((WORK / f"{name}.toml").relative_to(ROOT)), bench,
+                            "--corner", corner, "--samples", "0"],
+                           cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner
-    if status != 0:
-        raise MeasurementError(f"{name} failed with status {status}, see {log}")
     text = ""
     for part in ("run.log", "post.log"):
         if not (folder / part).is_file():
@@ -75,7 +76,7 @@ def run(job):
     return figures
 
 
-def main():
+def main(simulate=True):
     config, benches, specs = load_config()
     WORK.mkdir(parents=True, exist_ok=True)
     jobs = []
@@ -92,7 +93,7 @@ def main():
              ("step", "tt", "default"), ("step", "ff_hot", "deck"), ("step", "ff_hot", "default")]
     jobs.sort(key=lambda job: order.index(job[0]) if job[0] in order else len(order))
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = {key: pool.submit(run, job) for key, job in jobs}
+        futures = {key: pool.submit(run, job, simulate) for key, job in jobs}
     failures = []
     results = {}
     for key, future in futures.items():
@@ -107,6 +108,7 @@ def main():
         f"{variant} move" for variant in ("default", "fine")) + " | margin | tenth | verdict |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     misses = []
+    unprinted = []
     for bench_name, variants in PLAN.items():
         for corner in CORNERS:
             reference = results[(bench_name, corner, "deck")]
@@ -114,6 +116,11 @@ def main():
                       if variant != "deck"}
             rows = accuracy.rows_for(specs, bench_name, corner)
             for line in accuracy.compare(reference, others, rows):
+                if line["verdict"] == "not printed":
+                    unprinted.append(f"{bench_name} {corner} {line['figure']}")
+                    table.append(f"| {bench_name} | {corner} | {line['row']} | {line['figure']} | "
+                                 f"| | | | | not printed |")
+                    continue
                 moves = [f"{line['moves'][variant]:+.4g}" if variant in line["moves"] else ""
                          for variant in ("default", "fine")]
                 verdict = line["verdict"]
@@ -130,6 +137,8 @@ def main():
     text = "\n".join(table) + "\n"
     (WORK / "table.md").write_text(text)
     print(text, end="")
+    if unprinted:
+        raise SystemExit("accuracy: no run printed " + ", ".join(unprinted))
     if misses:
         raise SystemExit("accuracy: a tolerance moves a figure past a tenth of its margin: "
                          + ", ".join(misses))
@@ -137,6 +146,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        # --table reads the runs already under build/ again
+        main(simulate="--table" not in sys.argv[1:])
     except MeasurementError as error:
         raise SystemExit(f"accuracy: {error}")

@@ -82,9 +82,15 @@ def test_small_move_holds_and_missed_row_is_named():
                             rows)[0]["verdict"] == "moves too far"
 
 
-def test_missing_figure_fails():
+def test_figure_missing_from_one_run_fails():
     rows = accuracy.rows_for(SPECS, "startup", "tt")
     with pytest.raises(MeasurementError):
         accuracy.compare({"cm_error_mv": 4.0}, {"default": {}}, rows)
     with pytest.raises(MeasurementError):
         accuracy.compare({}, {"default": {"cm_error_mv": 4.0}}, rows)
+
+
+def test_figure_that_no_run_printed_is_listed():
+    rows = accuracy.rows_for(SPECS, "startup", "tt")
+    lines = accuracy.compare({}, {"default": {}}, rows)
+    assert lines == [{"row": "cm_settling", "figure": "cm_error_mv", "verdict": "not printed"}]

@@ -73,11 +73,14 @@ def compare(reference, variants, rows):
     """One line per judged figure: reference, each variant, largest move, margin, verdict.
 
     reference maps figure names to the deck-tolerance values, variants maps
-    each variant name to its own such map. A figure that a row judges but a
-    run did not print is an error.
+    each variant name to its own such map. A figure that no run printed is
+    listed as not printed, one that only some runs printed is an error.
     """
     lines = []
     for row, figure, low, high in rows:
+        if figure not in reference and not any(figure in figures for figures in variants.values()):
+            lines.append({"row": row, "figure": figure, "verdict": "not printed"})
+            continue
         if figure not in reference:
             raise MeasurementError(f"row {row}: the deck-tolerance run printed no {figure}")
         value = reference[figure]
