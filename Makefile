@@ -36,3 +36,8 @@ signoff: rtl layout
 	done
 
 test: pytest signoff
+
+# step and startup again at the default and a tight reltol, runs under build/accuracy, not part of test
+.PHONY: accuracy
+accuracy: rtl
+	python3 benches/accuracy.py
