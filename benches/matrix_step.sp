@@ -21,11 +21,11 @@ rq4 q4s q4 200
 rq5 q5s q5 200
 rhq hqs hq 200
 
-* differential current step at 150 ns with the gm-cell's output resistance
+* differential current step at 500 ns, once the keepers have let go, with the gm-cell's output resistance
 * current is per side, 0.95 mS x 10 mV for a 20 mV differential input step at ss_cold
 .param current=9.5u
-igp vss gp pwl(0 0 150n 0 150.1n {current})
-ign gn vss pwl(0 0 150n 0 150.1n {current})
+igp vss gp pwl(0 0 500n 0 500.1n {current})
+ign gn vss pwl(0 0 500n 0 500.1n {current})
 rgp gp vcm 200k
 rgn gn vcm 200k
 
@@ -41,13 +41,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(gp) v(gn) v(h1p) v(h1n) v(h2p) v(h2n) v(h3p) v(h3n) v(h4p) v(h4n)
-tran 100p 1.7u
+tran 100p 2.05u
 wrdata matrix_small.txt v(gp) v(gn) v(h1p) v(h1n) v(h2p) v(h2n) v(h3p) v(h3n) v(h4p) v(h4n)
 
 * 150 mV differential input step
 alterparam current=71.25u
 reset
-tran 100p 1.7u
+tran 100p 2.05u
 wrdata matrix_large.txt v(gp) v(gn) v(h1p) v(h1n) v(h2p) v(h2n) v(h3p) v(h3n) v(h4p) v(h4n)
 .endc
 .end

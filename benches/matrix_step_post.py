@@ -9,7 +9,7 @@ from crlpf_measure import blocks  # noqa: E402
 from crlpf_measure.stages import MeasurementError  # noqa: E402
 
 FIRST_EDGE = 2e-9
-STEP_TIME = 150e-9
+STEP_TIME = 500e-9
 STEPS = {"small": 0.02, "large": 0.15}
 
 

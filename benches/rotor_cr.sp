@@ -9,9 +9,10 @@ vcmsrc vcms vss {vdd/2}
 rcm vcms vcm 250
 ccm vcm vss 150p
 
-* keepers off from 0.5 to 20.5 ns while the history is read
-vhold holds vss pwl(0 {vdd} 0.5n {vdd} 0.6n 0 20.5n 0 20.6n {vdd})
-vholdb holdbs vss pwl(0 0 0.5n 0 0.6n {vdd} 20.5n {vdd} 20.6n 0)
+* keepers off until 20.5 ns while the history is read
+* hold starts low, because the keepers let go only some 300 ns after hold falls
+vhold holds vss pwl(0 0 20.5n 0 20.6n {vdd})
+vholdb holdbs vss pwl(0 {vdd} 20.5n {vdd} 20.6n 0)
 rhold holds hold 200
 rholdb holdbs hold_b 200
 
