@@ -3,7 +3,7 @@ BENCHES := step startup reject noise
 
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout picture table test pytest signoff
+.PHONY: all rtl layout picture table test pytest signoff linearity crossed
 
 all: table
 
@@ -39,5 +39,20 @@ test: pytest signoff
 
 # step and startup again at the default and a tight reltol, runs under build/accuracy, not part of test
 .PHONY: accuracy
-accuracy: rtl
+accuracy: rtl layout
 	python3 benches/accuracy.py
+
+# design runs outside CI, recorded in the README
+EXTRA := signoff/extra/crlpf_extra.toml
+CROSSED := ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
+
+linearity: rtl layout
+	signoff sim $(EXTRA) switch_levels --corner ss_cold --samples 0
+	signoff sim $(EXTRA) matrix_step --corner ss_cold --samples 0
+
+crossed: rtl layout
+	@for bench in gm noise phases rotor_cr; do for corner in $(CROSSED); do \
+	    signoff sim $(EXTRA) $$bench --corner $$corner --samples 0 --out build/signoff/crossed.$$bench.$$corner \
+	        > build/crossed.$$bench.$$corner.log 2>&1; \
+	    echo "$$bench $$corner exit $$?"; \
+	done; done

@@ -50,6 +50,8 @@ def prepare(config, bench, variant, corner):
              f"cells = {quoted(library['cells'])}", f'schematic = "{library["schematic"]}"', "",
              "[[bench]]", f'name = "{bench["name"]}"', f'deck = "{deck.relative_to(ROOT)}"',
              f'post = "{bench["post"]}"', f"minutes = {bench.get('minutes', 30) * 3}"]
+    for cell in config.get("cell", []):
+        lines += ["", "[[cell]]"] + [f'{key} = "{value}"' for key, value in cell.items()]
     (WORK / f"{name}.toml").write_text("\n".join(lines) + "\n")
     return name
 

@@ -77,3 +77,68 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - serious
      - In standby, vbp, vbn and every gm-cell gate are parked at vss with the PMOS diode and source switches off, so a standby exit starts like a cold ramp.
      - ``step`` enters standby for 0.5 us after the first step and prints the gate error at the next hold fall and the common mode 2 us after the second enable (rows ``standby_gate_settling`` and ``standby_cm_settling``, every corner).
+
+Review of the first working filter
+----------------------------------
+
+The first working filter was read block by block, with its waveforms read at the phase ends. Each row gives the failing case, the change made and the run or test that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - When hold falls, the common mode of g dips about 22 mV as the boost and the RB bypass turn off, and the output common mode swings from -6 to +8 mV before it settles, so the 2 us reading is a point on that swing.
+     - serious
+     - The OTA tail is biased from the bench-current diode, runs at five times ibias at all times, and has no boost to end. The keepers let go about 300 ns after hold falls. The dip is now below 8 mV and gone within 150 ns.
+     - Rows ``cm_settling``, ``cm_settling_mismatch`` (``startup``) and ``standby_cm_settling`` (``step``) at every corner and sample. ``doc/cm_startup.png`` (made by ``doc/plot_cm.py``) plots the output common mode against time at tt and ff_hot.
+   * - R2
+     - The output common mode settles 4.5 mV above that of g, which the CMFB senses. A diagnostic run read -13.0 mV left on Cr at every switch opening and vcm held about 6 mV high by reset charge through its 5 kOhm divider.
+     - serious
+     - vcm divider of 1.25 kOhm Thevenin, and vcmref set 0.4 % low to centre the output.
+     - ``startup`` prints the settled offset (``cm_settled_mv``) beside the 2 us error.
+   * - R3
+     - Device bypass moved the start-up figures by more than a tenth of their margin, in either direction.
+     - serious
+     - Every whole-filter deck runs without device bypass. ``make accuracy`` runs step and startup at tt and ff_hot at ngspice's default tolerances without bypass, and startup also at reltol 1e-4, and prints each figure's move against a tenth of its row's margin.
+     - ``make accuracy``, recorded in the README. ``tests/test_accuracy.py`` tests its comparison.
+   * - R4
+     - The phase margin was mapped from the damping of a second-order fit, which cannot see the crossover. Measured through the switching circuit, the loop had 32.6 degrees at tt.
+     - serious
+     - Cc of 10 pF and a fivefold OTA tail. The margin comes from the loop gain, read from series and shunt tones at vcmfb after the start-up reading, combined by double injection.
+     - Row ``cmfb_phase_margin`` at every corner from ``startup``. ``tests/test_cmfb.py`` checks the measurement on a known two-pole loop with its poles in both orders.
+   * - R5
+     - At ss_cold the matrix pfet_01v8 is off at mid-rail and the nfet_01v8_lvt goes off some 80 mV above it. A 150 mV step read 1.28 dB less gain and 13 % more bandwidth than a 20 mV step.
+     - serious
+     - The matrix PMOS is pfet_01v8_lvt W = 45 L = 0.35, under 510 Ohm from 0.5 to 1.1 V at ss_cold.
+     - ``make linearity`` (switch resistance against level and the two-step-amplitude rotor bench at ss_cold), recorded in the README.
+   * - R6
+     - The whole CI took 15,000 CPU-seconds with about half of the benches, and each whole-filter run repeats the start-up.
+     - serious (verification)
+     - Boost groups simulate as single instances, the step deck writes its vectors once, and the phases deck runs at a 20 ps step. Leaner phase drivers were tried and reverted (see the design failures). The 9,000 CPU-second target is not met.
+     - CPU-seconds and wall time of the whole CI in the README, with where the CPU goes.
+   * - R7
+     - A model bench would repeat the whole-filter step at each corner only to compare bandwidth.
+     - budget
+     - The row ``model_agreement`` reads ``step.model_bw_error_pct``, from the model run beside the step.
+     - The locked row. The model is not built yet and the row stays open.
+   * - L1
+     - The ADC load's W = 1 track switches are below threshold at mid-rail at ss_cold.
+     - minor
+     - nfet_01v8_lvt W = 2 with pfet_01v8_lvt W = 2 L = 0.35, 8.9 kOhm at ss_cold.
+     - Every whole-filter bench at ss_cold.
+   * - L2
+     - The noise estimate leaves out the kT/C of the g-side switch opening.
+     - minor
+     - The opening is computed as a sharing event with the g node's own capacitance (gm-cell output and rotor, about 0.57 pF at tt). Its charge stays in the chain, so in band it adds less than 0.1 %.
+     - ``tests/test_noise.py`` compares the computation with a fixed-seed Monte Carlo with and without the g node. Row ``noise``.
+   * - L3
+     - The power row leaves out the sequencer, which runs in d_cosim.
+     - minor
+     - The README states the sequencer's share as an estimate from the kit's Liberty data.
+     - README.

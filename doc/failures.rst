@@ -30,6 +30,30 @@ Slow common-mode recovery after standby (ss_cold)
 RB noise over budget (ff_hot)
    RB noise read 5.9 nV/rtHz, over its 5.5 nV/rtHz budget. RB is now 0.35/3300 um, which gives 5.3 nV/rtHz.
 
+Common mode still moving at 2 us (tt)
+   When hold fell, the end of the OTA tail boost and the dip of vbp through the vbp-fed tail source hit the OTA together. vcmref and the sense node jumped by 82 and 124 mV, the common mode of g fell by up to 31.5 mV, and the keepers released h1 to h4 at the same instant, so the dip travelled down the chain and the output was still swinging at 2 us. The OTA tail is now biased from the bench-current diode through a switch that carries no current and runs at five times ibias at all times, and the keepers let go about 300 ns after hold falls. The common mode of g now moves by less than 8 mV and is back within 150 ns.
+
+Ramped tail boost (tt)
+   A 300 kOhm and 1 pF ramp on the tail-boost switch stretched the dip of g to -22.8 mV 100 ns after hold fell. The ramp was dropped together with the boost.
+
+Soft vcm (tt)
+   Reset charge of both rotors through the 5 kOhm divider held vcm about 6 mV high, reached with a 0.8 us time constant after hold fell. The divider is now four of the old ones in parallel, 1.25 kOhm Thevenin, at about 0.5 mW more.
+
+Output common mode above g (tt, ff_hot)
+   A diagnostic run read -13.0 mV left on Cr by every matrix switch opening, so each Cr reaches g below it, the ramp on g ends about 8.6 mV above its mean, and each hop from h1 to h4 adds about 0.35 mV. The output settled 7 mV above the common mode of g at tt and 12 mV at ff_hot. vcmref is now set 0.4 % low (top resistor l = 508 against 500).
+
+CMFB phase margin of 32.6 degrees (tt)
+   Tones injected at vcmfb read a crossover of 1.48 MHz and 32.6 degrees of margin, where the damping of a second-order fit had been mapped to 86.9 degrees. With Cc at 2.5 pF the pole of Rz with about 1.5 pF of trim gates nearly cancelled the Rz Cc zero. Cc is now 10 pF, and the fivefold OTA tail keeps the crossover near 3 MHz (with Cc at 10 pF and a 1x tail the crossover fell below 1.1 MHz and g was still 3.8 mV off at 2.1 us).
+
+Voltage injection alone misread the loop (tt)
+   The OTA output impedance is 0.2 to 2.7 times the impedance of the trim gates at vcmfb, so -vy/vx alone misread the magnitude of the loop gain by up to 10 dB. The loop-gain measurement combines a series voltage and a shunt current injection (Middlebrook's double injection).
+
+Single boost devices (tt)
+   One nfet of W = 270 in place of nine W = 30 boost fingers carries 0.3 % more current per unit width, which moved vbp by 2.1 mV between boosted and running bias and gave a 2.23 mV gate error. Each boost group is now one instance of nine units (m and mult), which simulates as one device and keeps the ratio at 9.000.
+
+Gate error under mismatch (tt, mismatch)
+   The gm-cell gates take the bias lines while boosted and keep that value when the bypass opens, and the boosted line differs from the running one by the mismatch between the single bias device and its nine-unit boost group. Over the six start-up samples the gate error reads up to 2.10 mV against 1 mV (vbn 2.26 mV high in sample 6). Seven running units beside three boost units cut the spread by about four in a trial but add about 0.43 mW of static bias current, which the power row at tt cannot carry. The row stays open (see the open items).
+
 Rotor, history and phase drivers
 --------------------------------
 
@@ -41,6 +65,24 @@ Cr larger than drawn (tt)
 
 Phase gap too long (tt)
    The first phase driver had five gate levels between q(k) and the line, and its last inverter drove a 0.9 pF line at a fanout of about 25, which gave a 540 ps gap. Shared line sensors, a rest signal computed ahead of the edge and a NOR3 and NAND3 pair driving 30/60 um buffers bring it to 252 ps. The gap at ss_cold is still 409 ps against the 300 ps budget (see the open items).
+
+Matrix switch off above mid-rail (ss_cold)
+   At ss_cold the pfet_01v8 of each transmission gate is off at mid-rail and the nfet_01v8_lvt has about 30 mV of overdrive, so the gate's resistance rose from 356 Ohm at 0.80 V to 4.4 kOhm at 0.90 V and 14 kOhm at 1.0 V. A current-driven rotor bench at ss_cold read 1.28 dB less gain and 13 % more bandwidth for a 150 mV differential input step than for a 20 mV step. The matrix PMOS is now pfet_01v8_lvt W = 45 L = 0.35, which keeps the gate under 510 Ohm from 0.5 to 1.1 V at ss_cold. Each Cr carries about 0.17 pF more and each ph_b line about 0.7 pF more, which costs 0.5 dB of gain and about 0.18 mW in the drivers at tt.
+
+Extraction lowered CH/Cr (tt)
+   The drawn rotor puts about 200 fF of wiring on each Cr node, 270 fF on each phase line and 180 fF on each signal net, against estimates of 30, 30 and 25 fF. With the lvt PMOS the extracted CH/Cr read 23.1 at tt. CH rose from 129 to 146 units, which centres the bandwidth between ss_cold and ff_hot.
+
+Extracted device count (layout)
+   Twelve fingers of 2.5 um per device gave 864 MOSFETs for the two rotors in the extracted netlist against 144 in the schematic. Each device now has two fingers.
+
+Latch-up spacing with long fingers (layout)
+   With 15 um fingers the middle of a diffusion lay more than 15 um from a tap (LU.2, LU.3), and with 22.5 um PMOS fingers again (LU.3). A p-tap and an n-tap sit in the gap between the NMOS and PMOS rows, and fingers longer than 20 um get an n-tap beside them, merged with the row's taps.
+
+Coupling between Cr tracks and signal lines (layout)
+   Adjacent Cr tracks coupled 38 fF (2.3 % of Cr), and the g line coupled 25 fF to ph5_b and 14 fF to ph1, which kicked g by about 65 mV at the slot edges. Every Cr track and every signal line runs between vss shields, each gate sits under its own signal line, and the phase lines are ordered so that no two neighbours switch in opposite directions at the same edge. Each Cr now carries within 0.1 fF of the others.
+
+Magic DRC crash (layout)
+   Magic 8.3.629 segfaulted at random in its capm.11 check, in about one run in six. The middle bottom-plate sheet's channel-side edge was one tile over all eight rows, and the check read back a rectangle with an unset top. A vss tie (via3 with a met4 pad) in every row gap of every sheet cuts the sheets row by row. With the Cr tracks and their shields on met4 and met5 bridges, no crash came in 72 standalone runs of the final GDS.
 
 Sequencer
 ---------
@@ -62,6 +104,21 @@ Rejection run too slow at reltol 1e-4 (tt)
 
 Null run lost after a reset (tt)
    The first rejection deck ran the tone, then set the tone to zero, reset and ran again. The d_cosim instance of the sequencer does not survive an ngspice reset ("mismatched XSPICE/co-simulator input counts"), and two d_cosim instances with Icarus cannot share one ngspice process either. The rejection bench is now a command that runs the tone and the null transients as two ngspice processes on the corner's header and netlist.
+
+Lean phase drivers moved the output common mode (ff_hot)
+   Drivers with one NAND2 per phase on the previous phase's p line (140 transistors instead of 308) cut the tt step from 197 to 111 CPU-seconds per microsecond, but the n and p halves of each gate then opened 60 to 110 ps apart, and the output common mode at ff_hot went from +8 to -11.3 mV. The drivers were reverted. A lean driver must switch both lines of a phase together.
+
+ADC track switches off at ss_cold (ss_cold)
+   The W = 1 kit transmission gate of the ADC load was 387 kOhm at mid-rail at ss_cold, a 39 ns time constant against the 20 ns track window. The track switch is now nfet_01v8_lvt W = 2 with pfet_01v8_lvt W = 2 L = 0.35 (8.9 kOhm at ss_cold).
+
+Phases bench too slow (ss_cold)
+   A 10 ps time step forced 22,000 time points at ss_cold (4 min 42 s). The deck runs at 20 ps over 170 ns, which moved the gap by 0.5 ps at ff_cold and 3 to 5 ps at ss_cold.
+
+Matrix tone at tight tolerances did not finish (ss_cold)
+   A 100 kHz tone into the rotors and histories at reltol 1e-5, meant to read the matrix's HD3 directly, stopped on a time step too small at 1.86 us after 62 CPU-minutes of a 12 us record. The matrix is judged instead by the gain and bandwidth of two step amplitudes at the default tolerances, where even order cancels and a gain change of 0.001 stands for about -91 dBc of HD3.
+
+Keeper delay broke the rotor benches (all corners)
+   The rotor bench held hold low only from 0.5 to 20.5 ns, and with the keepers now releasing 300 ns after hold falls the history was read with its keepers still on, and at ff_cold the operating point failed on the keeper delay line. The bench now starts with hold low, and the matrix step bench steps at 500 ns, once the keepers have let go.
 
 Bench run cut at 30 minutes
    The first step and rejection runs hit the default 30-minute limit of a signoff run. Each whole-filter bench now sets its own limit in minutes.

@@ -395,35 +395,6 @@ def rotor_figures(table, first_edge, step_time, current, lead=0.15e-9, settle=10
     }
 
 
-def matrix_tone_figures(table, first_edge, window, frequency=100e3, period=PHASE_SECONDS,
-                        lead=0.15e-9):
-    """Tone, HD2 and HD3 of g and h4, sampled once a phase over whole tone periods.
-
-    g is read at the end of each integration and h4 at the end of each
-    sharing phase, as the next stage sees them.
-    """
-    start, stop = window
-    periods = (stop - start) * frequency
-    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
-        raise MeasurementError(f"the window holds {periods:.4g} tone periods, not a whole number")
-    if column(table, "time")[-1] < stop:
-        raise MeasurementError(f"the record ends before {stop * 1e6:.3g} us")
-    _, times, samples = phase_end_samples(table, first_edge, period, lead, names=("g", "h4"))
-    inside = (times >= start) & (times < stop)
-    figures = {}
-    for name in ("g", "h4"):
-        amplitudes, residual = harmonic_fit(times[inside], samples[name][inside], frequency)
-        if amplitudes[0] <= 0:
-            raise MeasurementError(f"no tone at {name}")
-        figures[name] = {
-            "tone_mv": 1e3 * amplitudes[0],
-            "hd2_dbc": 20 * math.log10(max(amplitudes[1], 1e-30) / amplitudes[0]),
-            "hd3_dbc": 20 * math.log10(max(amplitudes[2], 1e-30) / amplitudes[0]),
-            "residual_uv": 1e6 * residual,
-        }
-    return figures
-
-
 def matrix_step_figures(table, first_edge, step_time, input_step, record=1.5e-6, period=PHASE_SECONDS,
                         lead=0.15e-9):
     """Stage fit, gain and bandwidth of a current step into the rotors and histories.
