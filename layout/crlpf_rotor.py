@@ -7,11 +7,11 @@ import klayout.db as db
 
 # switch matrix devices, as in the schematic
 NMOS_TYPE = "nfet_01v8_lvt"
-PMOS_TYPE = "pfet_01v8_lvt"
+PMOS_TYPE = "pfet_01v8"
 NMOS_W = 30.0  # 430 Ohm at mid-rail at ss_cold
-PMOS_W = 45.0  # takes over above mid-rail at ss_cold, where the nmos is off
+PMOS_W = 30.0
 NMOS_L = 0.15
-PMOS_L = 0.35  # shortest pfet_01v8_lvt
+PMOS_L = 0.15
 # Every finger is a device of its own in the extracted netlist, which both sides of every
 # whole-filter bench simulate, so the gates have two fingers of 15 um.
 NMOS_FINGERS = 2
