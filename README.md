@@ -14,7 +14,7 @@ crlpf is a fourth-order charge-rotating discrete-time IIR low-pass filter on SKY
                                                                           --> err
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices in `cells/`, and the sequencer is synthesisable SystemVerilog in `rtl/`, run inside ngspice through d_cosim with Icarus. The benches in `benches/` are plain ngspice decks with a Python post each, and the measurement code they share is in `python/crlpf_measure/`.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices in `cells/`, and the sequencer is synthesisable SystemVerilog in `rtl/`, run inside ngspice through d_cosim with Icarus. The rotating core, crlpf_rotor, is drawn by `layout/crlpf_rotor.py`, and every whole-filter bench simulates its extraction on both sides. The benches in `benches/` are plain ngspice decks with a Python post each, and the measurement code they share is in `python/crlpf_measure/`.
 
 Pins
 ----
@@ -34,41 +34,76 @@ After en rises, the ring starts on the second clock edge, and the start-up hold 
 Results
 -------
 
-Every figure below comes from the schematic (no layout is drawn yet) and from one run of `signoff run signoff/crlpf.toml` on 2026-12-20, which simulated each bench at the five corners of the specification and the start-up bench on six fixed-seed mismatch samples at tt. The rejection comes from `signoff sim signoff/crlpf.toml reject --corner tt` on the same day. Every analog block is transistors in these runs, with the sequencer in d_cosim. The noise figure is an estimate from .noise of the transconductor with its bias and CMFB, plus the kT/C of the reset and the four sharing events computed event by event, because ngspice has no periodic noise analysis.
+RESULTS_PLACEHOLDER
 
-| row | limit | tt | other corners | status |
+Layout
+------
+
+`make layout` runs `layout/crlpf_rotor.py`, a klayout.db script, and writes one side's core to `build/layout/crlpf_rotor.gds`. `make picture` draws `doc/crlpf_rotor.png` from it. The 24 Cr units (12.6 by 12.6 um, four per Cr) sit in common centroid inside a ring of 24 dummies whose plates both sit on vss. Each Cr reaches its row of the 6 by 6 transmission-gate matrix on a met4 track between vss shields, through met5 bridges over the other tracks, so every Cr crosses the same tracks and shields. Each gate sits under its own signal line and shields, and the phase lines are ordered so that no two neighbours switch in opposite directions at the same edge. No met3 runs between the capacitor columns, and a vss tie cuts every bottom-plate sheet between rows, because Magic's capm.11 check crashed at random on a sheet edge that ran over all eight rows (no crash in 72 standalone runs of the final GDS).
+
+`signoff run signoff/crlpf_rotor.toml -j 1` (kind analog) checks the core alone: KLayout and Magic DRC, LVS against `cells/crlpf_rotor.spice`, capacitance-only extraction, and the row cr_spread from the bench `rotor_cr`, which reads each Cr and CH from a known charge at the five corners. The limit of 0.5 % is the share of the bandwidth budget left to mismatch.
+
+ROTOR_PLACEHOLDER
+
+The extraction puts about 203 fF of wiring on each Cr node, 271 to 274 fF on each phase line and 179 to 180 fF on each signal net, against the 30, 30 and 25 fF that the schematic had estimated. CH rose from 129 to 135 units to keep the bandwidth centred between ss_cold and ff_hot.
+
+Design runs outside CI
+----------------------
+
+`make linearity` and `make crossed` run benches of `signoff/extra/crlpf_extra.toml`, a configuration that CI does not run, with the drawn rotor.
+
+LINEARITY_PLACEHOLDER
+
+`make crossed` runs each block's shortest bench once at three crossings of the specification's ranges: fast transistors at 85 C and 1.62 V (ff_hot_low_supply), slow transistors at -40 C and 1.62 V with low-corner passives (ss_cold_low_passives), and fast transistors at 85 C and 1.98 V with high-corner passives (ff_hot_high_passives). The gm bench carries the bias and CMFB blocks, and the rotor bench carries the history block. It ran once on 2026-12-20, on the design of the CI run below, with the drawn rotor.
+
+| bench | figure | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|
-| step response fit residual (function) | at most 1 % | 0.055 % | 0.035 to 0.057 % | met |
-| 3 dB bandwidth | 450 to 550 kHz | 501.7 kHz | 483.2 (ss_cold) to 505.7 kHz (ff_hot) | met |
-| in-band gain | 6 to 12 dB | 9.67 dB | 8.57 (ss_hot) to 10.90 dB (ff_cold) | met |
-| rejection at 6 MHz | at least 50 dB at tt | 57.7 dB (null run 34.9 dB lower) | | met |
-| input noise, 10 to 500 kHz (estimate) | at most 20 nV/rtHz | 12.0 nV/rtHz | 10.6 (ss_cold) to 13.3 nV/rtHz (ff_hot) | met, and the 14 nV/rtHz stretch row too |
-| HD3, 100 mVpp at 100 kHz | at most -40 dBc | | | open, the model is not built |
-| supply power | at most 3 mW at tt | 1.46 mW | | met |
-| CMFB phase margin | at least 55 degrees | 86.9 | 85.2 (ss_cold) to 88.6 (ff_hot) | met |
-| output common mode 2 us after enable | at most 10 mV | 3.9 mV | 2.6 (ss_cold) to 9.0 mV (ff_hot) | met |
-| the same, mismatch at tt | at most 10 mV | | 5.4 to 10.3 mV over six samples | missed in one sample, open |
-| model bandwidth against transistors | at most 4 % | | | open, the model is not built |
-| sequencer self-checking bench and reset test | no failure | 0 failures | | met |
-| flow slack and violations | no negative slack, no violation | | | open, the flow is not run |
+| gm | HD3, 100 mVpp at 100 kHz | -76.0 dBc | -71.3 dBc | -75.8 dBc |
+| gm | transconductance at the pins | 0.964 mS | 0.944 mS | 0.993 mS |
+| gm | output common mode less vcm | -2.5 mV | -2.0 mV | -3.0 mV |
+| noise | input noise, 10 to 500 kHz (estimate) | 13.4 nV/rtHz | 11.1 nV/rtHz | 12.9 nV/rtHz |
+| phases | non-overlap gap | 347 ps | 607 ps | 251 ps |
+| phases | overlap | 0 | 0 | 0 |
+| phases | driver power, both rotors | 1.30 mW | 1.21 mW | 2.00 mW |
+| rotor_cr | Cr spread | 0.021 % | 0.094 % | 0.014 % |
+| rotor_cr | effective CH/Cr | 25.56 | 25.53 | 27.02 |
 
-The project adds four rows for the start-up sequence. The gate rows compare each transconductor gate, 20 ns after hold falls, with its bias line once the line has recovered from the boost turning off. The step bench enters standby for 0.5 us after its first step and then repeats the step.
+Every block works at the crossings, with no overlap and the phases in order. The non-overlap gap exceeds its 300 ps design budget at ss_cold_low_passives and ff_hot_low_supply, as it does at ss_cold and ss_hot, and the row phase_gap_max stays open with these figures. CH/Cr moves with the MIM corner against the wiring, which does not follow it, by -3 % to +3 % around tt.
 
-| row | limit | tt | other corners | status |
-|---|---|---|---|---|
-| gate error when hold falls, cold start | at most 1 mV | 0.10 mV | 0.14 to 0.85 mV (ff_hot) | met |
-| gate error when hold falls, after standby | at most 1 mV | 0.38 mV | 0.19 to 0.72 mV (ss_hot) | met |
-| output common mode 2 us after a standby exit | at most 10 mV | 5.2 mV | 0.4 (ss_cold) to 10.8 mV (ff_hot) | missed at ff_hot, open |
-| step gain after standby against a cold start | at most 0.05 dB at tt | 0.010 dB | | met |
+Simulator tolerances
+--------------------
 
-The step bench measures its own processor time (`cpu_s_per_us`). The tt step run took 167 CPU-seconds per simulated microsecond on one thread in a run of its own, with two other simulations on the machine, against a budget of 60. Inside the full sign-off run, with eight simulations on eight cores, the five corners took 186 to 257. That sign-off run took 45 minutes of wall time, with other simulations on the machine. A whole `.ci/run` on a fresh clone with an empty HOME took 34 minutes of wall time and 15,000 CPU-seconds on 8 cores on 2026-12-20, and ended SIGNOFF OPEN.
+Every whole-filter deck runs at reltol = 2e-3, vntol = 10 uV, abstol = 0.1 nA and chgtol = 0.1 pC with KLU and without device bypass, because bypass moved the start-up figures by more than a tenth of their margin in either direction. `make accuracy` runs step and startup at tt and ff_hot at ngspice's default tolerances without bypass, and startup also at reltol 1e-4, and prints each judged figure's move against a tenth of its row's margin. It ran once, on 2026-12-20, on the design before the common-mode changes, with the schematic rotor and a leaner phase driver that was reverted afterwards. It was not rerun on the final design.
 
-The output common mode carries a systematic offset of about +7 mV at tt, and at 2 us it is still settling toward it, which is what the two open common-mode rows show. The list of open items, `signoff/pending`, gives every row and part that is not met or not built yet.
+| bench | corner | figure | deck | move at default tolerances | move at reltol 1e-4 | a tenth of the margin |
+|---|---|---|---|---|---|---|
+| step | tt | fit_residual_pct | 0.06094 | +0.00012 | | 0.094 |
+| step | tt | bw_khz | 501.1 | +0.245 | | 4.89 |
+| step | tt | gain_db | 9.716 | +0.0167 | | 0.228 |
+| step | tt | power_mw | 1.371 | -0.003 | | 0.163 |
+| step | tt | standby_gate_error_mv | 0.1853 | -0.0009 | | 0.081 |
+| step | tt | standby_cm_error_mv | 3.267 | -0.166 | | 0.673 |
+| step | tt | gain_match_db | 0.002762 | +0.00438 | | 0.00472 |
+| step | ff_hot | bw_khz | 508.9 | +0.57 | | 4.11 |
+| step | ff_hot | gain_db | 10.78 | -0.024 | | 0.122 |
+| step | ff_hot | standby_gate_error_mv | 0.266 | -0.002 | | 0.073 |
+| startup | tt | pm_deg | 87.85 | -2.24 | -2.25 | 3.28 |
+| startup | tt | cm_error_mv | 3.105 | -0.155 | -0.145 | 0.69 |
+| startup | tt | gate_error_mv | 0.1843 | -0.0007 | -0.0008 | 0.082 |
+| startup | ff_hot | pm_deg | 88.56 | -2.53 | -2.55 | 3.36 |
+| startup | ff_hot | gate_error_mv | 0.2653 | -0.0012 | -0.0012 | 0.073 |
+
+Every move stays below a tenth of its row's margin, so the decks keep their tolerances. gain_match_db has the least room. The common-mode figures at ff_hot of that design (11.3 mV) had no margin to compare with and moved by +0.05 mV (default) and +0.10 mV (reltol 1e-4).
+
+Simulation cost
+---------------
+
+CPU_PLACEHOLDER
 
 Tools
 -----
 
-The project needs these tools on the machine, where CI finds them: the sign-off command `signoff`, ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog 13, and the SKY130 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`. Python packages are listed in `requirements.txt`, and `.ci/run` installs them into `build/venv`.
+The project needs these tools on the machine, where CI finds them: the sign-off command `signoff`, ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog 13, Magic, Netgen and KLayout (for the drawn core), and the SKY130 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`. Python packages are listed in `requirements.txt`, and `.ci/run` installs them into `build/venv`. The layout script runs with `$PYTHON_EXE` where it is set, and otherwise with the `klayout` package of the venv.
 
 Use
 ---
@@ -77,12 +112,15 @@ Use
 |---|---|
 | `make` | builds the sequencer and runs the whole filter at typical (step, startup, reject and noise benches), then prints their figures |
 | `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/` |
-| `signoff sim signoff/crlpf.toml BENCH --corner tt` | runs one bench at one corner while designing |
+| `make layout`, `make picture` | draws the rotor core into `build/layout/`, and its picture into `doc/` |
+| `make accuracy` | reruns step and startup at looser and tighter tolerances and prints the moves |
+| `make linearity`, `make crossed` | the design runs outside CI described above |
+| `signoff sim signoff/crlpf.toml BENCH --corner tt` | runs one bench at one corner while designing; the block benches are gm, phases and rotor_cr |
 
 `make test` is the test command, and `.ci/run` calls it after installing what it needs.
 
 Documents
 ---------
 
-- `doc/design_review.rst`: the faults found by reviewing the plan, the change made for each, and the bench or test that covers it.
+- `doc/design_review.rst`: the faults found by reviewing the plan and the first working filter, the change made for each, and the bench or test that covers it.
 - `doc/failures.rst`: design failures met while building, with their cause and fix.
