@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with no simulation. A second reading of the plan added two start-up cases (S1 and S2). Each row gives the failing case, its severity, the change made, and the bench or test that covers it now. Rows whose test needs the slow, fast and mismatch corners are run at every corner by ``signoff run`` already, but the corners are not yet closed.
+The plan was reviewed before design work by reading and hand calculation, with no simulation. A second reading of the plan added two start-up cases (S1 and S2). Each row gives the failing case, its severity, the change made, and the bench or test that covers it now. Rows whose test needs the slow, fast and mismatch corners are run at every corner and sample by ``signoff run``.
 
 .. list-table::
    :header-rows: 1

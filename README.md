@@ -34,7 +34,44 @@ After en rises, the ring starts on the second clock edge, and the start-up hold 
 Results
 -------
 
-RESULTS_PLACEHOLDER
+Every figure below comes from one run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-20 (the CI run), which ran `signoff run` on both configurations. The whole-filter benches simulate the extracted rotor core on both sides, and every other analog block as its schematic with estimated wire loads, with the sequencer in d_cosim. The start-up bench also ran on six fixed-seed mismatch samples at tt. The noise figure is an estimate from .noise of the transconductor with its bias and CMFB, plus the kT/C of the reset, the g-side switch opening and the four sharing events computed event by event, because ngspice has no periodic noise analysis.
+
+| row | limit | tt | other corners | source | status |
+|---|---|---|---|---|---|
+| step response fit residual (function) | at most 1 % | 0.059 % | STEP_FIT | extracted core | met |
+| 3 dB bandwidth | 450 to 550 kHz | 519.1 kHz | STEP_BW | extracted core | met |
+| in-band gain | 6 to 12 dB | 9.01 dB | STEP_GAIN | extracted core | met |
+| rejection at 6 MHz | at least 50 dB at tt | 54.8 dB (null run 40.4 dB lower) | | extracted core | met |
+| input noise, 10 to 500 kHz (estimate) | at most 20 nV/rtHz | 12.05 nV/rtHz | 10.7 (ss_cold) to 13.4 nV/rtHz (ff_hot) | extracted core (Cr, CH), schematic gm-cell | met, and the 14 nV/rtHz stretch row too |
+| HD3, 100 mVpp at 100 kHz | at most -40 dBc | | | | open, the model is not built |
+| supply power | at most 3 mW at tt | 2.65 mW | | extracted core | met |
+| CMFB phase margin, from the loop gain | at least 55 degrees | 82.7 degrees (crossover 3.07 MHz) | 66.4 (ss_cold) to 98.4 degrees (ff_hot) | extracted core | met |
+| output common mode 2 us after enable | at most 10 mV | 0.23 mV (settled 1.06 mV) | 1.82 (ss_hot) to 5.78 mV (ff_hot) | extracted core | met |
+| the same, mismatch at tt | at most 10 mV | | SU_MC | extracted core | met |
+| model bandwidth against transistors | at most 4 % | | | | open, the model is not built |
+| sequencer self-checking bench and reset test | no failure | LOGIC | | Icarus | met |
+| flow slack and violations | no negative slack, no violation | | | | open, the flow is not run |
+
+
+The project adds rows for the start-up sequence, the phase drivers and matching. The gate rows compare each transconductor gate, 20 ns after hold falls, with its bias line once the line has recovered from the boost turning off. The step bench enters standby for 0.5 us after its first step and then repeats the step.
+
+| row | limit | tt | other corners or samples | status |
+|---|---|---|---|---|
+| gate error when hold falls, cold start | at most 1 mV | 0.18 mV | 0.09 (ss_cold) to 0.26 mV (ff_hot) | met |
+| the same, mismatch at tt | at most 1 mV | | GATE_MC | open |
+| gate error when hold falls, after standby | at most 1 mV | 0.18 mV | STANDBY_GATE | met |
+| output common mode 2 us after a standby exit | at most 10 mV | 0.29 mV | STANDBY_CM | met |
+| step gain after standby against a cold start | at most 0.05 dB at tt | 0.009 dB | | met |
+| phase overlap at the switch gates | at most 0 ps | PH_OVL_TT | PH_OVL | met |
+| non-overlap gap, design budget | 100 to 300 ps | PH_GAP_TT | PH_GAP | PH_GAP_STATUS |
+| phases in ring order | in order | in order | in order at every corner | met |
+| gm-cell offset between the sides, mismatch | at most 3 mV | | GM_OFF | met |
+| gm-cell HD2 between the sides, mismatch | at most -46 dBc | | GM_HD2 | met |
+| spread of CH/Cr over one side, mismatch | at most 0.5 % | | RATIO_MC | met |
+
+Supply power is 2.65 mW at tt from the transistors, with the sequencer in d_cosim. The sequencer adds about 0.25 mW by estimate, not simulated: 18 flip-flops at 0.041 pJ of clock energy each (sky130_fd_sc_hd__dfrtp_1 at tt, from the kit's Liberty) at 200 MHz is 0.15 mW, and the clock pins with an estimated 100 fF of clock wiring add about 0.1 mW.
+
+The list of open items, `signoff/pending`, gives every row and part that is not met or not built yet, each with its figure.
 
 Layout
 ------
@@ -52,7 +89,16 @@ Design runs outside CI
 
 `make linearity` and `make crossed` run benches of `signoff/extra/crlpf_extra.toml`, a configuration that CI does not run, with the drawn rotor.
 
-LINEARITY_PLACEHOLDER
+`make linearity` judges the transmission-gate matrix at ss_cold, where it is weakest. `switch_levels` sweeps one gate's on-resistance from 0.5 to 1.1 V, and `matrix_step` drives both rotors and histories with the gm-cell's current for a 20 mV and a 150 mV differential input step and fits both responses. Even order cancels between the sides, and a gain change of 0.001 between the two amplitudes stands for about -91 dBc of HD3 at 100 mVpp, a tenth of the gm-cell's own -71 dBc there. It ran once on 2026-12-20, on the design of the CI run below.
+
+| figure | matrix (pfet_01v8 W = 30) | trial with pfet_01v8_lvt |
+|---|---|---|
+| largest on-resistance, 0.5 to 1.1 V | 14.5 kOhm | 510 Ohm (W = 45) |
+| gain, 20 mV step | 8.00 dB | |
+| gain change, 150 mV against 20 mV | -1.22 dB | 0.003 dB (W = 60) |
+| bandwidth change, 150 mV against 20 mV | +13.0 % | +0.03 % (W = 60) |
+
+The matrix compresses large signals at ss_cold, because its pfet_01v8 is off at mid-rail there and the nfet_01v8_lvt turns off some 80 mV above it. A pfet_01v8_lvt removes the compression, but its channel charge moved the output common mode 2 us after enable to +8.0 mV at tt and +30.0 mV at ff_hot (W = 45, startup bench), so the matrix keeps pfet_01v8 and the item stays open (`matrix_linearity`). The trial figures come from runs on the design before the drawn rotor.
 
 `make crossed` runs each block's shortest bench once at three crossings of the specification's ranges: fast transistors at 85 C and 1.62 V (ff_hot_low_supply), slow transistors at -40 C and 1.62 V with low-corner passives (ss_cold_low_passives), and fast transistors at 85 C and 1.98 V with high-corner passives (ff_hot_high_passives). The gm bench carries the bias and CMFB blocks, and the rotor bench carries the history block. It ran once on 2026-12-20, on the design of the CI run below, with the drawn rotor.
 
