@@ -52,7 +52,7 @@ Single boost devices (tt)
    One nfet of W = 270 in place of nine W = 30 boost fingers carries 0.3 % more current per unit width, which moved vbp by 2.1 mV between boosted and running bias and gave a 2.23 mV gate error. Each boost group is now one instance of nine units (m and mult), which simulates as one device and keeps the ratio at 9.000.
 
 Gate error under mismatch (tt, mismatch)
-   The gm-cell gates take the bias lines while boosted and keep that value when the bypass opens, and the boosted line differs from the running one by the mismatch between the single bias device and its nine-unit boost group. Over the six start-up samples the gate error reads up to 2.10 mV against 1 mV (vbn 2.26 mV high in sample 6). Seven running units beside three boost units cut the spread by about four in a trial but add about 0.43 mW of static bias current, which the power row at tt cannot carry. The row stays open (see the open items).
+   The gm-cell gates take the bias lines while boosted and keep that value when the bypass opens, and the boosted line differs from the running one by the mismatch between the single bias device and its nine-unit boost group. Over the six start-up samples the gate error reads up to 2.10 mV against 1 mV (vbn 2.26 mV high in sample 6). In a trial, seven running units beside three boost units at the same boosted current read 0.11 to 0.53 mV over the same samples, but their running current adds 0.35 mW (2.37 against 2.03 mW at tt before the rotor was drawn), which would bring the 2.65 mW of the drawn filter to about 3.0 mW against the 3 mW row. The row stays open (see the open items).
 
 Rotor, history and phase drivers
 --------------------------------
