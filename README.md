@@ -38,18 +38,18 @@ Every figure below comes from one run of `.ci/run` on a fresh clone with an empt
 
 | row | limit | tt | other corners | source | status |
 |---|---|---|---|---|---|
-| step response fit residual (function) | at most 1 % | 0.059 % | STEP_FIT | extracted core | met |
-| 3 dB bandwidth | 450 to 550 kHz | 519.1 kHz | STEP_BW | extracted core | met |
-| in-band gain | 6 to 12 dB | 9.01 dB | STEP_GAIN | extracted core | met |
+| step response fit residual (function) | at most 1 % | 0.059 % | 0.056 (ss_cold) to 0.059 % (ff_hot) | extracted core | met |
+| 3 dB bandwidth | 450 to 550 kHz | 519.1 kHz | 508.4 (ss_cold) to 528.8 kHz (ff_hot) | extracted core | met |
+| in-band gain | 6 to 12 dB | 9.01 dB | 7.95 (ss_hot) to 10.11 dB (ff_cold) | extracted core | met |
 | rejection at 6 MHz | at least 50 dB at tt | 54.8 dB (null run 40.4 dB lower) | | extracted core | met |
 | input noise, 10 to 500 kHz (estimate) | at most 20 nV/rtHz | 12.05 nV/rtHz | 10.7 (ss_cold) to 13.4 nV/rtHz (ff_hot) | extracted core (Cr, CH), schematic gm-cell | met, and the 14 nV/rtHz stretch row too |
 | HD3, 100 mVpp at 100 kHz | at most -40 dBc | | | | open, the model is not built |
 | supply power | at most 3 mW at tt | 2.65 mW | | extracted core | met |
 | CMFB phase margin, from the loop gain | at least 55 degrees | 82.7 degrees (crossover 3.07 MHz) | 66.4 (ss_cold) to 98.4 degrees (ff_hot) | extracted core | met |
-| output common mode 2 us after enable | at most 10 mV | 0.23 mV (settled 1.06 mV) | 1.82 (ss_hot) to 5.78 mV (ff_hot) | extracted core | met |
-| the same, mismatch at tt | at most 10 mV | | SU_MC | extracted core | met |
+| output common mode 2 us after enable | at most 10 mV | 0.23 mV (settled 1.06 mV) | 0.48 (ff_cold) to 5.78 mV (ff_hot) | extracted core | met |
+| the same, mismatch at tt | at most 10 mV | | 0.22 to 3.18 mV over six samples | extracted core | met |
 | model bandwidth against transistors | at most 4 % | | | | open, the model is not built |
-| sequencer self-checking bench and reset test | no failure | LOGIC | | Icarus | met |
+| sequencer self-checking bench and reset test | no failure | 0 failures | | Icarus | met |
 | flow slack and violations | no negative slack, no violation | | | | open, the flow is not run |
 
 
@@ -58,16 +58,16 @@ The project adds rows for the start-up sequence, the phase drivers and matching.
 | row | limit | tt | other corners or samples | status |
 |---|---|---|---|---|
 | gate error when hold falls, cold start | at most 1 mV | 0.18 mV | 0.09 (ss_cold) to 0.26 mV (ff_hot) | met |
-| the same, mismatch at tt | at most 1 mV | | GATE_MC | open |
-| gate error when hold falls, after standby | at most 1 mV | 0.18 mV | STANDBY_GATE | met |
-| output common mode 2 us after a standby exit | at most 10 mV | 0.29 mV | STANDBY_CM | met |
+| the same, mismatch at tt | at most 1 mV | | 0.12 to 1.94 mV over six samples | open |
+| gate error when hold falls, after standby | at most 1 mV | 0.18 mV | 0.09 (ss_cold) to 0.26 mV (ff_hot) | met |
+| output common mode 2 us after a standby exit | at most 10 mV | 0.29 mV | 0.42 (ff_cold) to 6.95 mV (ss_cold) | met |
 | step gain after standby against a cold start | at most 0.05 dB at tt | 0.009 dB | | met |
-| phase overlap at the switch gates | at most 0 ps | PH_OVL_TT | PH_OVL | met |
-| non-overlap gap, design budget | 100 to 300 ps | PH_GAP_TT | PH_GAP | PH_GAP_STATUS |
+| phase overlap at the switch gates | at most 0 ps | 0.0 ps | 0.0 ps at every corner | met |
+| non-overlap gap, design budget | 100 to 300 ps | 356 ps | 245 (ff_cold) to 607 ps (ss_cold) | missed above 300 ps, open |
 | phases in ring order | in order | in order | in order at every corner | met |
-| gm-cell offset between the sides, mismatch | at most 3 mV | | GM_OFF | met |
-| gm-cell HD2 between the sides, mismatch | at most -46 dBc | | GM_HD2 | met |
-| spread of CH/Cr over one side, mismatch | at most 0.5 % | | RATIO_MC | met |
+| gm-cell offset between the sides, mismatch | at most 3 mV | | 0.04 to 0.68 mV over six samples | met |
+| gm-cell HD2 between the sides, mismatch | at most -46 dBc | | -99.2 to -79.8 dBc over six samples | met |
+| spread of CH/Cr over one side, mismatch | at most 0.5 % | | 0.093 to 0.154 % over six samples | met |
 
 Supply power is 2.65 mW at tt from the transistors, with the sequencer in d_cosim. The sequencer adds about 0.25 mW by estimate, not simulated: 18 flip-flops at 0.041 pJ of clock energy each (sky130_fd_sc_hd__dfrtp_1 at tt, from the kit's Liberty) at 200 MHz is 0.15 mW, and the clock pins with an estimated 100 fF of clock wiring add about 0.1 mW.
 
@@ -80,7 +80,15 @@ Layout
 
 `signoff run signoff/crlpf_rotor.toml -j 1` (kind analog) checks the core alone: KLayout and Magic DRC, LVS against `cells/crlpf_rotor.spice`, capacitance-only extraction, and the row cr_spread from the bench `rotor_cr`, which reads each Cr and CH from a known charge at the five corners. The limit of 0.5 % is the share of the bandwidth budget left to mismatch.
 
-ROTOR_PLACEHOLDER
+The drawn core measures 70,696 um2 (from LVS). In the CI run the core passed DRC, LVS, extraction, its row and its layout fault (SIGNOFF PASS), and `rotor_cr` read:
+
+| corner | effective Cr | Cr spread | CH1 | CH/Cr |
+|---|---|---|---|---|
+| tt | 1.683 pF | 0.023 % | 44.34 pF | 26.34 |
+| ss_cold | 1.856 pF | 0.055 % | 50.13 pF | 27.00 |
+| ss_hot | 1.866 pF | 0.022 % | 50.14 pF | 26.87 |
+| ff_cold | 1.512 pF | 0.029 % | 38.90 pF | 25.72 |
+| ff_hot | 1.523 pF | 0.018 % | 38.91 pF | 25.55 |
 
 The extraction puts about 203 fF of wiring on each Cr node, 271 to 274 fF on each phase line and 179 to 180 fF on each signal net, against the 30, 30 and 25 fF that the schematic had estimated. CH rose from 129 to 135 units to keep the bandwidth centred between ss_cold and ff_hot.
 
@@ -114,7 +122,7 @@ The matrix compresses large signals at ss_cold, because its pfet_01v8 is off at 
 | rotor_cr | Cr spread | 0.021 % | 0.094 % | 0.014 % |
 | rotor_cr | effective CH/Cr | 25.56 | 25.53 | 27.02 |
 
-Every block works at the crossings, with no overlap and the phases in order. The non-overlap gap exceeds its 300 ps design budget at ss_cold_low_passives and ff_hot_low_supply, as it does at ss_cold and ss_hot, and the row phase_gap_max stays open with these figures. CH/Cr moves with the MIM corner against the wiring, which does not follow it, by -3 % to +3 % around tt.
+Every block works at the crossings, with no overlap and the phases in order. The non-overlap gap exceeds its 300 ps design budget at ss_cold_low_passives and ff_hot_low_supply, as it does at ss_cold and ss_hot, and the row phase_gap_max stays open with these figures. CH/Cr moves with the MIM corner against the wiring, which does not follow it, by -3 % to +3 % around its 26.34 at tt.
 
 Simulator tolerances
 --------------------
@@ -144,7 +152,15 @@ Every move stays below a tenth of its row's margin, so the decks keep their tole
 Simulation cost
 ---------------
 
-CPU_PLACEHOLDER
+The CI run (`.ci/run` on a fresh clone with an empty HOME, 2026-12-20) took 82 minutes of wall time and 30,010 CPU-seconds (29,886 user and 125 system) on 8 cores, and ended SIGNOFF OPEN for crlpf and SIGNOFF PASS for crlpf_rotor. For its first 40 minutes two to four other simulations shared the machine. The 9,000 CPU-second target is not met, and on a machine with two cores the same run would take over four hours, past CI's limit. The cost is in the whole-filter transients, at 250 to 440 CPU-seconds per simulated microsecond with eight simulations on the machine:
+
+| bench | runs | simulated per run | CPU-seconds |
+|---|---|---|---|
+| step | 5 corners | 7.46 us | 10,977 (3,294 at ff_cold) |
+| startup | 5 corners and 6 samples | 4.55 us | 14,427 |
+| reject (tt, tone and null, 3.61 us each), faults, block benches, noise, logic, pytest and the rotor configuration | | | 4,606, the remainder |
+
+Every whole-filter bench simulates the 2 us start-up again, the step bench simulates it twice (cold start and standby exit), and the start-up bench carries 2.4 us of loop-gain tones after its 2 us reading. Leaner phase drivers cut the tt step from 197 to 111 CPU-seconds per microsecond in a run with six other simulations, but moved the output common mode at ff_hot to -11.3 mV and were reverted.
 
 Tools
 -----
