@@ -52,12 +52,13 @@ def step_from_data(data, vdd, step_time, record, nodes):
     return figures
 
 
-def common_mode_error(data, vdd, settle_time):
-    """Output common mode less vdd/2, averaged over one rotation from settle_time."""
+def common_mode_error(data, vdd, settle_time, stop=None):
+    """Output common mode less vdd/2, averaged from settle_time to stop (one rotation by default)."""
+    if stop is None:
+        stop = settle_time + ROTATION * stages.PHASE_SECONDS
     time = vector(data, "time")
     output = 0.5 * (vector(data, "v(outp)") + vector(data, "v(outn)"))
-    return stages.window_mean(time, output, settle_time,
-                        settle_time + ROTATION * stages.PHASE_SECONDS) - vdd / 2
+    return stages.window_mean(time, output, settle_time, stop) - vdd / 2
 
 
 def bias_error_at_hold_fall(data, vdd, pairs, after=0.0, gate_delay=20e-9, bias_delay=900e-9):
@@ -89,9 +90,7 @@ def common_mode(data, vdd, settle_time, settled_window):
     whole periods of any tone then running.
     """
     offset = common_mode_error(data, vdd, settle_time)
-    time = vector(data, "time")
-    output = 0.5 * (vector(data, "v(outp)") + vector(data, "v(outn)"))
-    settled = stages.window_mean(time, output, *settled_window) - vdd / 2
+    settled = common_mode_error(data, vdd, *settled_window)
     return {"cm_offset_mv": 1e3 * offset, "cm_error_mv": 1e3 * abs(offset), "cm_settled_mv": 1e3 * settled}
 
 
