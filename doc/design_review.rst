@@ -113,7 +113,7 @@ The first working filter was read block by block, with its waveforms read at the
      - Cc of 10 pF and a fivefold OTA tail. The margin comes from the loop gain, read from series and shunt tones at vcmfb after the start-up reading, combined by double injection.
      - Row ``cmfb_phase_margin`` at every corner from ``startup``. ``tests/test_cmfb.py`` checks the measurement on a known two-pole loop with its poles in both orders.
    * - R5
-     - At ss_cold the matrix pfet_01v8 is off at mid-rail and the nfet_01v8_lvt goes off some 80 mV above it. A 150 mV differential step read 1.28 dB less gain and 13 % more bandwidth than a 20 mV step.
+     - At ss_cold the matrix pfet_01v8 is off at mid-rail and the nfet_01v8_lvt goes off some 80 mV above it. A 150 mV differential step read 1.22 dB less gain and 13.0 % more bandwidth than a 20 mV step (``make linearity`` on the drawn rotor; 1.28 dB on the schematic rotor before).
      - serious
      - Not fixed. A pfet_01v8_lvt of W = 60 L = 0.35 removed the compression (0.003 dB), but with W = 45 its channel charge already moved the output common mode to +30 mV at ff_hot, so the matrix kept pfet_01v8. The fix needs the charges of the two halves balanced or a lower signal common mode.
      - ``make linearity`` (switch resistance against level and the two-step-amplitude rotor bench at ss_cold), recorded in the README. Open item ``matrix_linearity``.

@@ -67,7 +67,7 @@ Phase gap too long (tt)
    The first phase driver had five gate levels between q(k) and the line, and its last inverter drove a 0.9 pF line at a fanout of about 25, which gave a 540 ps gap. Shared line sensors, a rest signal computed ahead of the edge and a NOR3 and NAND3 pair driving 30/60 um buffers bring it to 252 ps. The gap at ss_cold is still 409 ps against the 300 ps budget (see the open items).
 
 Matrix switch off above mid-rail (ss_cold)
-   At ss_cold the pfet_01v8 of each transmission gate is off at mid-rail and the nfet_01v8_lvt has about 30 mV of overdrive, so the gate's resistance rises from 356 Ohm at 0.80 V to 4.4 kOhm at 0.90 V and 14 kOhm at 1.0 V. A current-driven rotor bench at ss_cold read 1.28 dB less gain and 13 % more bandwidth for a 150 mV differential input step than for a 20 mV step. With pfet_01v8_lvt of W = 60 L = 0.35 the same bench read 0.003 dB and 0.03 %, and with W = 45 the gate stays under 510 Ohm from 0.5 to 1.1 V. With W = 45 the lvt PMOS dominates the charge that each gate leaves on Cr as it opens, and the output common mode 2 us after enable moved to +8.0 mV at tt and +30.0 mV at ff_hot, against -0.1 and +6.0 mV with pfet_01v8. The matrix is back on pfet_01v8 W = 30, and the compression at ss_cold is an open item until the two channel charges are balanced or the signal common mode is lowered.
+   At ss_cold the pfet_01v8 of each transmission gate is off at mid-rail and the nfet_01v8_lvt has about 30 mV of overdrive, so the gate's resistance rises from 356 Ohm at 0.80 V to 4.4 kOhm at 0.90 V and 14 kOhm at 1.0 V. A current-driven rotor bench at ss_cold, on the schematic rotor before it was drawn, read 1.28 dB less gain and 13 % more bandwidth for a 150 mV differential input step than for a 20 mV step (1.22 dB and 13.0 % on the drawn rotor). With pfet_01v8_lvt of W = 60 L = 0.35 the same bench read 0.003 dB and 0.03 %, and with W = 45 the gate stays under 510 Ohm from 0.5 to 1.1 V. With W = 45 the lvt PMOS dominates the charge that each gate leaves on Cr as it opens, and the output common mode 2 us after enable moved to +8.0 mV at tt and +30.0 mV at ff_hot, against -0.1 and +6.0 mV with pfet_01v8. The matrix is back on pfet_01v8 W = 30, and the compression at ss_cold is an open item until the two channel charges are balanced or the signal common mode is lowered.
 
 Extraction lowered CH/Cr (tt)
    The drawn rotor puts about 200 fF of wiring on each Cr node, 270 fF on each phase line and 180 fF on each signal net, against estimates of 30, 30 and 25 fF. The extracted CH/Cr fell by about 5 %. CH rose from 129 to 135 units, which centres the bandwidth between ss_cold and ff_hot by the settling seen at those corners before.

@@ -90,7 +90,7 @@ The drawn core measures 70,696 um2 (from LVS). In the CI run the core passed DRC
 | ff_cold | 1.512 pF | 0.029 % | 38.90 pF | 25.72 |
 | ff_hot | 1.523 pF | 0.018 % | 38.91 pF | 25.55 |
 
-The extraction puts about 203 fF of wiring on each Cr node, 271 to 274 fF on each phase line and 179 to 180 fF on each signal net, against the 30, 30 and 25 fF that the schematic had estimated. CH rose from 129 to 135 units to keep the bandwidth centred between ss_cold and ff_hot.
+The extraction of the final layout (the netlist of `signoff run signoff/crlpf_rotor.toml`) puts about 203 fF of wiring on each Cr node, 271 to 274 fF on each phase line and 179 to 180 fF on each signal net, against the 30, 30 and 25 fF that the schematic had estimated. CH rose from 129 to 135 units to keep the bandwidth centred between ss_cold and ff_hot.
 
 Design runs outside CI
 ----------------------
