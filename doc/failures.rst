@@ -69,6 +69,33 @@ Phase gap too long (tt)
 Matrix switch off above mid-rail (ss_cold)
    At ss_cold the pfet_01v8 of each transmission gate is off at mid-rail and the nfet_01v8_lvt has about 30 mV of overdrive, so the gate's resistance rises from 356 Ohm at 0.80 V to 4.4 kOhm at 0.90 V and 14 kOhm at 1.0 V. A current-driven rotor bench at ss_cold, on the schematic rotor before it was drawn, read 1.28 dB less gain and 13 % more bandwidth for a 150 mV differential input step than for a 20 mV step (1.22 dB and 13.0 % on the drawn rotor). With pfet_01v8_lvt of W = 60 L = 0.35 the same bench read 0.003 dB and 0.03 %, and with W = 45 the gate stays under 510 Ohm from 0.5 to 1.1 V. With W = 45 the lvt PMOS dominates the charge that each gate leaves on Cr as it opens, and the output common mode 2 us after enable moved to +8.0 mV at tt and +30.0 mV at ff_hot, against -0.1 and +6.0 mV with pfet_01v8. The matrix is back on pfet_01v8 W = 30, and the compression at ss_cold is an open item until the two channel charges are balanced or the signal common mode is lowered.
 
+Balanced matrix gate (ss_cold, tt, ff_hot)
+   The p line of each phase rises before its n line falls, so the PMOS half of every gate opens first. From h1 to h4 and vcm, which are stiff, the PMOS channel charge then leaves through the NMOS, and Cr keeps only the NMOS share. At g, a small node, most of the PMOS charge stays on Cr and is carried to h1, where it lifts the histories above the common mode of g that the CMFB holds. Balancing the charge that a gate leaves on Cr as it opens from a stiff node therefore does not centre the output. With both halves opened together (bench switch_charge, tt), the matrix gate leaves -9.9 mV, the W = 45 trial -1.8 mV and pfet_01v8_lvt W = 30 L = 0.35 -6.0 mV, yet the offset of h1 over the mean of g (bench matrix_offset, schematic rotor, an integrator in place of the gm-cell and CMFB) reads 12.9, 23.9 and 19.7 mV for the three, and 20.6, 53.1 and 41.2 mV at ff_hot. Against the startup runs of the matrix and of the W = 45 trial, the output common mode moves by about 0.74 times the change of that offset.
+
+   The trial gate keeps pfet_01v8_lvt W = 30 L = 0.35 in all 36 gates and widens the nfet_01v8_lvt of the six gates at g to W = 50, so that the extra NMOS charge takes back about as much as the PMOS leaves at g. Its figures come from the schematic rotor with the trial devices, and the matrix figures from the schematic rotor with its present devices unless named otherwise:
+
+   ======================================  ===========================  ======================  ======================
+   figure                                  bench, corner                matrix                  balanced gate
+   ======================================  ===========================  ======================  ======================
+   gain change, 150 mV against 20 mV       matrix_step, ss_cold         1.332 dB                0.0040 dB
+   bandwidth change, 150 mV against 20 mV  matrix_step, ss_cold         +13.8 %                 +0.19 %
+   largest on-resistance, 0.5 to 1.1 V     switch_levels, ss_cold       14.5 kOhm               704 Ohm, 637 Ohm at g
+   h1 over the mean of g                   matrix_offset, tt            12.9 mV                 7.0 mV
+   the same                                matrix_offset, ff_hot        20.6 mV                 20.0 mV
+   the same                                matrix_offset, ss_cold       7.3 mV                  1.0 mV
+   output common mode 2 us after enable    startup, tt                  0.23 mV, CI run         -4.06 mV
+   the same                                startup, ff_hot              5.78 mV, CI run         +5.98 mV
+   CMFB phase margin                       startup, tt and ff_hot       82.7, 98.4 deg, CI run  89.0, 98.3 deg
+   gate charge on each ph line             switch_charge, tt            568 fC                  632 fC (+11 %)
+   gate charge on each ph_b line           switch_charge, tt            401 fC                  595 fC (+48 %)
+   phase driver power, both rotors         matrix_offset, tt            0.835 mW                0.928 mW
+   ======================================  ===========================  ======================  ======================
+
+   The CI run figures are those of the extracted core. The drawn rotor adds about 270 fF of wiring to each phase line, so the line loads rise by about 6 % (ph) and 22 % (ph_b) there, and the supply power at tt would rise by about 0.09 mW from 2.65 mW (estimate, not simulated). The phases bench at ff_cold on the trial rotor, with its reference PMOS changed to pfet_01v8_lvt for that run, read no overlap and a 168 ps gap. The gate meets the linearity target and holds the output common mode at tt and ff_hot with 4 mV of margin or more, but it does not close the item: the drawn rotor still carries the matrix devices, startup was not run at ss_cold (matrix_offset puts the output there about 4.7 mV lower than with the matrix), and no other row was run with it.
+
+Lower signal common mode (ss_cold)
+   With the matrix devices, a gate reads 356 Ohm at 0.80 V, 533 Ohm at 0.82 V and 846 Ohm at 0.84 V at ss_cold (switch_levels), and the histories swing about 0.2 V either side of vcm for a 150 mV step (matrix_step). vcm at 0.375 vdd (0.61 V at ss_cold) would keep the histories below 0.82 V. The gm bench at ss_cold, with the vcm, start-up, keeper and vcmref dividers scaled to 0.375 vdd for that run, put 14 mV across the OTA tail against its 96 mV saturation voltage, so the tail current fell from 66.9 to 17.4 uA and the gm of the input pair from 0.334 to 0.147 mS. At mid-rail the tail already sits at its edge (95 mV across). matrix_step at ss_cold with vcm at 0.375 vdd still read a gain change of 0.0161 dB and +0.18 %, because g ramps to 0.95 V, where the gate at g no longer conducts. The common mode stays at mid-rail. Lowering it would take an OTA with a PMOS input pair and a start-up post that reads the output against the lowered level, and it would still leave the gate at g short of the target.
+
 Extraction lowered CH/Cr (tt)
    The drawn rotor puts about 200 fF of wiring on each Cr node, 270 fF on each phase line and 180 fF on each signal net, against estimates of 30, 30 and 25 fF. The extracted CH/Cr fell by about 5 %. CH rose from 129 to 135 units, which centres the bandwidth between ss_cold and ff_hot by the settling seen at those corners before.
 

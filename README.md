@@ -108,6 +108,8 @@ Design runs outside CI
 
 The matrix compresses large signals at ss_cold, because its pfet_01v8 is off at mid-rail there and the nfet_01v8_lvt turns off some 80 mV above it. A pfet_01v8_lvt removes the compression, but its channel charge moved the output common mode 2 us after enable to +8.0 mV at tt and +30.0 mV at ff_hot (W = 45, startup bench), so the matrix keeps pfet_01v8 and the item stays open (`matrix_linearity`). The trial figures come from runs on the design before the drawn rotor.
 
+Two more benches of that configuration run through `signoff sim` at any corner. `matrix_offset` reads how far h1 settles above the common mode of g, with an integrator in place of the gm-cell and CMFB that holds the mean of g at vcm, and the phase driver power. `switch_charge` reads the step that one gate leaves on Cr as it opens from a stiff node, and the charge that its gates draw from the phase lines. With them and `switch_levels`, a balanced gate (pfet_01v8_lvt W = 30 L = 0.35 in every gate, nfet_01v8_lvt W = 50 at g) read a gain change of 0.0040 dB in matrix_step at ss_cold and an output common mode of -4.06 mV at tt and +5.98 mV at ff_hot in startup, all on the schematic rotor. It is not in the drawn core, and its figures are in doc/failures.rst (Balanced matrix gate).
+
 `make crossed` runs each block's shortest bench once at three crossings of the specification's ranges: fast transistors at 85 C and 1.62 V (ff_hot_low_supply), slow transistors at -40 C and 1.62 V with low-corner passives (ss_cold_low_passives), and fast transistors at 85 C and 1.98 V with high-corner passives (ff_hot_high_passives). The gm bench carries the bias and CMFB blocks, and the rotor bench carries the history block. It ran once on 2026-12-20, on the design of the CI run below, with the drawn rotor.
 
 | bench | figure | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
