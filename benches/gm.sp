@@ -83,31 +83,37 @@ wrdata gm_noise.txt all
 * start-up from a supply ramp, then the tone
 save v(vdd) v(gp) v(gn) v(vbn) v(vbp) v(vcm) i(vsup) v(xgm.gate_np) v(xgm.gate_pp) v(xgm.gate_nn) v(xgm.gate_pn)
 tran 2n 33u 0 2n
-meas tran gate_np find v(xgm.gate_np) at=1.07u
-meas tran gate_nn find v(xgm.gate_nn) at=1.07u
-meas tran gate_pp find v(xgm.gate_pp) at=1.07u
-meas tran gate_pn find v(xgm.gate_pn) at=1.07u
 meas tran vbn_hold find v(vbn) at=1.07u
 meas tran vbp_hold find v(vbp) at=1.07u
 meas tran vbn_run find v(vbn) at=2.95u
 meas tran vbp_run find v(vbp) at=2.95u
 meas tran vcm_hold find v(vcm) at=1.07u
 meas tran vcm_run find v(vcm) at=2.95u
-let err_np = (gate_np - vbn_hold) * 1000
-let err_nn = (gate_nn - vbn_hold) * 1000
-let err_pp = (gate_pp - vbp_hold) * 1000
-let err_pn = (gate_pn - vbp_hold) * 1000
+
+* gates left off their bias when hold falls, read as in the startup bench
+* hold falls at 1.0701 us. Each gate is read 20 ns later, once isolated, against
+* its line 900 ns later.
+meas tran gate_np find v(xgm.gate_np) at=1.0901u
+meas tran gate_nn find v(xgm.gate_nn) at=1.0901u
+meas tran gate_pp find v(xgm.gate_pp) at=1.0901u
+meas tran gate_pn find v(xgm.gate_pn) at=1.0901u
+meas tran vbn_line find v(vbn) at=1.9701u
+meas tran vbp_line find v(vbp) at=1.9701u
+let err_np = (gate_np - vbn_line) * 1000
+let err_nn = (gate_nn - vbn_line) * 1000
+let err_pp = (gate_pp - vbp_line) * 1000
+let err_pn = (gate_pn - vbp_line) * 1000
 let errs = vector(4)
 let errs[0] = abs(err_np)
 let errs[1] = abs(err_nn)
 let errs[2] = abs(err_pp)
 let errs[3] = abs(err_pn)
-let gate_err = vecmax(errs)
-echo "gate_err_max_mv = $&gate_err"
-echo "gate_np_err_mv = $&err_np"
-echo "gate_nn_err_mv = $&err_nn"
-echo "gate_pp_err_mv = $&err_pp"
-echo "gate_pn_err_mv = $&err_pn"
+let gate_error = vecmax(errs)
+echo "gate_error_mv = $&gate_error"
+echo "gate_np_error_mv = $&err_np"
+echo "gate_nn_error_mv = $&err_nn"
+echo "gate_pp_error_mv = $&err_pp"
+echo "gate_pn_error_mv = $&err_pn"
 let vbn_shift = (vbn_run - vbn_hold) * 1000
 let vbp_shift = (vbp_run - vbp_hold) * 1000
 echo "vbn_shift_after_hold_mv = $&vbn_shift"

@@ -10,6 +10,31 @@ xnandp2 boost_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xboostn boost boost_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xboostp boost boost_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* end of the line boost, about 525 ns after en rises at tt
+* vbn and vbp then settle to their running value with the gm-cell gates still
+* on them, so the gates keep the running value, and not the boosted one, when
+* hold falls. At every corner the delay outlasts the time the boosted lines need
+* to come within 1 mV, from ff_cold, where it is shortest, to ss_hot.
+xslowp slowtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrslow slowtop slow vss sky130_fd_pr__res_high_po w=0.35 l=770  $ 715k
+xcslow slow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pf
+xslown slow en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslowinvn charging slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslowinvp charging slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlinenandn1 lineboost_b boost lineboost_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlinenandn2 lineboost_mid charging vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlinenandp1 lineboost_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlinenandp2 lineboost_b charging vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlineinvn lineboost lineboost_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlineinvp lineboost lineboost_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* boost gate parking follows lineboost down one and two gate delays later, so
+* that no boost gate is parked while its gate switch still conducts
+xoffn boost_off lineboost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoffp boost_off lineboost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlaten boost_late boost_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlatep boost_late boost_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
 * input diode
 * The diode stays biased in standby, so the sink mirror pulls vbp down as soon
 * as en rises instead of after the bench current has charged the mirror gates.
@@ -24,35 +49,58 @@ xmin ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.
 xtailsw vtail en ibias vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xparkt vtail en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vbp: sink mirror and pmos diode, both 1:1 with ibias
-xsink vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpdio pdio vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ same l as the gm pmos
-xpdiosw vbp en pdio vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vbp: sink mirror and pmos diode, two units each
+* Two units settle the loaded line in about half the time of one after the boost
+* ends, and the gm pmos is a 1:1 mirror of the pair.
+xsink vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpdio pdio vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=2 mult=2 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ same l as the gm pmos
+xpdiosw vbp en pdio vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpark_p vbp en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* vbpsrc: gate line of the vbn sources, one unit
+* A light copy of vbp, so that vbn does not wait for the loaded vbp line to
+* settle before it settles itself. Half a unit (w = 8 and 15) set vbn 1.9 mV low.
+xsinksrc vbpsrc ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpdiosrc pdiosrc vbpsrc vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpdiosrcsw vbpsrc en pdiosrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpark_src vbpsrc en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * vbn: pmos source and nmos diode, both 1:1 with ibias
-xsrc srcd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xsrc srcd vbpsrc vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xsrcsw vbn en srcd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xndio vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=3.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ same l as the gm nmos
 xpark_n vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* boost devices for vbp, nine units each
-* Each is one instance of nine units (m and mult), so it costs one device to
-* simulate. A single nfet of nine times the width carries 0.3 % more current per
+* boost devices for vbp, eight units each
+* Each is one instance of several units (m and mult), so it costs one device to
+* simulate. A single nfet of nine times the width carried 0.3 % more current per
 * unit width, and with such devices vbp moved 2.1 mV when the boost turned off.
 * Every pmos unit sits on vdd itself and is switched at its drain. A source
-* switch would drop a few mV under the boost current and move vbp when hold falls.
-xsinkb sinkb ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=9 mult=9 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsinkbsw vbp boost sinkb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpdiob pdiob vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=9 mult=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpdiobsw vbp boost pdiob vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* switch would drop a few mV under the boost current and move vbp when the boost ends.
+* When the boost ends, each group loses its drain and its gate together, and its
+* gate is then parked at the rail that keeps it on with its drain open, so that
+* the next boost starts from a strong group. A group whose gate stayed on the
+* line drew charge from it as its drain collapsed, and the loaded line took
+* microseconds to recover. The drain switches are narrow, because their channel
+* charge lands on the line too, and the gate switches carry no current.
+xsinkb sinkb sinkbg vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsinkbsw vbp lineboost sinkb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsinkbgsw sinkbg lineboost ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkbpark sinkbg boost_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, takes little during an overlap
+xpdiob pdiob pdiobg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=8 mult=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpdiobsw vbp lineboost pdiob vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpdiobgsw pdiobg lineboost vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdiobpark pdiobg boost_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * boost devices for vbn, nine units each
-* lvt drain switches keep the 140 uA devices in saturation at ss_cold
-xsrcb srcb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=9 mult=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xsrcbsw vbn boost srcb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xndiob ndiob vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=3.5 m=9 mult=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xndiobsw vbn boost ndiob vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsrcb srcb srcbg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=9 mult=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xsrcbsw vbn lineboost srcb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsrcbgsw srcbg lineboost vbpsrc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrcbpark srcbg boost_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndiob ndiob ndiobg vss vss sky130_fd_pr__nfet_01v8 w=30 l=3.5 m=9 mult=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xndiobsw vbn lineboost ndiob vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xndiobgsw ndiobg lineboost vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndiobpark ndiobg boost_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * vcm divider, 1.25k thevenin
 * The reset charge of both rotors flows into vcm. Through 5k it held vcm about 6 mV

@@ -15,8 +15,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - 1
      - On enable, the 20 uA bias diode charges about 41 pF of coupling and gate capacitance. vbn reaches only 0.31 V when hold falls, after which the gates settle through RB Cc of 170 us, so the gm-cell is nearly off at the step. An operating point with en high would hide this.
      - fatal
-     - Nine boost diode fingers at the same Vgs carry nine times the current while en and hold are high. Source switches cut the gm-cell in standby. hold lasts 960 ns. Every whole-filter bench starts from a 100 ns supply ramp with every node at 0 V (``uic``).
-     - ``startup`` prints the largest gate-to-bias error left when hold falls (row ``gate_settling``, 1 mV). ``step`` compares the step gain after a cold start with the gain after a standby exit (row ``standby_gain_match``, 0.05 dB at tt).
+     - Boost groups at the same Vgs carry four (vbp) and nine (vbn) times the running current from en rising until about 525 ns later at tt. The gm-cell gates then stay on the lines until hold falls, so they follow the lines to their running value and not to the boosted one, which differs by the mismatch between the running and boost groups. Source switches cut the gm-cell in standby. hold lasts 960 ns. Every whole-filter bench starts from a 100 ns supply ramp with every node at 0 V (``uic``).
+     - ``startup`` prints the largest gate-to-bias error left when hold falls (rows ``gate_settling`` at every corner and ``gate_settling_mismatch`` on six samples, 1 mV), and ``gm`` prints the same error for the gm-cell with its bias alone (row ``gm_gate_settling_mismatch``). ``step`` compares the step gain after a cold start with the gain after a standby exit (row ``standby_gain_match``, 0.05 dB at tt).
    * - 2
      - A gm-cell NMOS of W/L = 20 at L = 1 um gives about 20.6 nV/rtHz of flicker noise alone.
      - fatal as sized

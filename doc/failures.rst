@@ -52,7 +52,16 @@ Single boost devices (tt)
    One nfet of W = 270 in place of nine W = 30 boost fingers carries 0.3 % more current per unit width, which moved vbp by 2.1 mV between boosted and running bias and gave a 2.23 mV gate error. Each boost group is now one instance of nine units (m and mult), which simulates as one device and keeps the ratio at 9.000.
 
 Gate error under mismatch (tt, mismatch)
-   The gm-cell gates take the bias lines while boosted and keep that value when the bypass opens, and the boosted line differs from the running one by the mismatch between the single bias device and its nine-unit boost group. Over the six start-up samples the gate error reads up to 2.10 mV against 1 mV (vbn 2.26 mV high in sample 6). In a trial, seven running units beside three boost units at the same boosted current read 0.11 to 0.53 mV over the same samples, but their running current adds 0.35 mW (2.37 against 2.03 mW at tt before the rotor was drawn), which would bring the 2.65 mW of the drawn filter to about 3.0 mW against the 3 mW row. The row stays open (see the open items).
+   The gm-cell gates take the bias lines while boosted and keep that value when the bypass opens, and the boosted line differs from the running one by the mismatch between the single bias device and its nine-unit boost group. Over the six start-up samples the gate error reads up to 2.10 mV against 1 mV (vbn 2.26 mV high in sample 6). In a trial, seven running units beside three boost units at the same boosted current read 0.11 to 0.53 mV over the same samples, but their running current adds 0.35 mW (2.37 against 2.03 mW at tt before the rotor was drawn), which would bring the 2.65 mW of the drawn filter to about 3.0 mW against the 3 mW row. The CI run read 1.20, 1.13, 0.12, 1.40, 0.70 and 1.94 mV (startup bench, extracted rotor). The trial was not taken, and the two attempts below follow.
+
+Gate error under mismatch, first attempt: late bypass release (tt, mismatch)
+   The boost ended at hold fall, and an RC delay in crlpf_gm held the RB bypass closed for about 620 ns more (780 ns at ss_cold), so that the gates followed the lines to their running value. To settle the lines in that time, vbp ran on two units, the vbn sources took their gate from a light copy of vbp (vbpsrc), and each boost group was switched at its gate as well as its drain. The gm bench (schematic, each gate read 880 ns after hold falls) read 0.18, 0.09, 0.04, 0.10, 0.16 and 0.12 mV over its six samples and 0.09 to 0.19 mV at the five corners. The attempt was dropped before any whole-filter run, because the closed bypass shorts the input onto the bias lines. A 50 mV differential step 32 ns after hold falls, as the rejection bench applies it, reached the gm-cell gates as 0.0 mV, against 48.2 mV with the bypass opening at hold fall (gm bench fixture, schematic, tt). The filter would ignore its input for 620 ns after the hold.
+
+Boost groups kicked the loaded lines (tt)
+   With the gates still on the lines when a boost group turned off, a group switched at its drain alone drew charge from the line as its drain collapsed, and the sink group kicked ibias by 38 mV. With the boost ending 570 ns before hold fall, vbn fell 9 mV within 3 ns and was still 3.4 mV below its running value 560 ns later (gm bench fixture, schematic, tt, sample 3). Each group now loses its gate together with its drain, and its drain switch is W = 5 instead of 20, because that switch's channel charge also lands on the line. The gates were first parked at the rail that turns a group off, but then the next boost shared their charge the wrong way: at ff_cold the source group's gates pulled vbpsrc up and held vbn 220 mV low for 150 ns. They are now parked at the rail that turns the group on, with its drain open.
+
+Gate error under mismatch, second attempt: early end of the line boost (tt, mismatch)
+   The boost groups stop about 525 ns after en rises at tt, set by an RC delay in crlpf_bias (370 ns at ff_cold to 740 ns at ss_hot in the gm bench), while the strong vcm divider still runs until hold falls. The gates stay on the lines, follow them to their running value, and are released at hold fall as before, so the input reaches them as before. vbp runs on two units and vbpsrc as in the first attempt, and the RB bypass switches are W = 4 instead of 10, which halved the error that their channel charge leaves on the gates (0.10 against 0.19 mV at tt, gm bench fixture). The startup bench (extracted rotor) read 0.38, 0.24, 0.11, 0.08, 0.17 and 0.20 mV over the six samples at tt, 0.09 mV at tt, 0.19 mV at ss_cold, 0.28 mV at ss_hot, 0.17 mV at ff_cold and 0.18 mV at ff_hot. The gm bench (schematic) read 0.07 to 0.25 mV over its six samples and 0.10 to 0.28 mV at the five corners. Against the design before (the CI run at tt and ff_hot, the same bench at the other corners), the output common mode at 2 us moved by at most 0.7 mV (ff_cold, +0.48 to -0.22 mV) and the phase margin by at most 0.6 degrees, while the gate error at ss_cold and ss_hot rose from 0.09 and 0.14 mV to 0.19 and 0.28 mV, because the lines have the least time there to settle after the boost. The two new running units raise the supply power at tt from 2.65 to 2.73 mW (step bench, extracted rotor). In sample 6 the post stopped at the loop-gain fit, whose lowest tone read a return ratio of 0.947 at 1.11 MHz while the output common mode was still moving from -3.2 to -2.2 mV, so neither sample row has a value for that run. Its gate error of 0.20 mV was read from the run's raw file with the post's own function. The row stays open until the loop-gain fit reads that run (see the open items).
 
 Rotor, history and phase drivers
 --------------------------------

@@ -44,7 +44,7 @@ Every figure below comes from one run of `.ci/run` on a fresh clone with an empt
 | rejection at 6 MHz | at least 50 dB at tt | 54.8 dB (null run 40.4 dB lower) | | extracted core | met |
 | input noise, 10 to 500 kHz (estimate) | at most 20 nV/rtHz | 12.05 nV/rtHz | 10.7 (ss_cold) to 13.4 nV/rtHz (ff_hot) | extracted core (Cr, CH), schematic gm-cell | met, and the 14 nV/rtHz stretch row too |
 | HD3, 100 mVpp at 100 kHz | at most -40 dBc | | | | open, the model is not built |
-| supply power | at most 3 mW at tt | 2.65 mW | | extracted core | met |
+| supply power | at most 3 mW at tt | 2.65 mW (2.73 mW after the bias change below) | | extracted core | met |
 | CMFB phase margin, from the loop gain | at least 55 degrees | 82.7 degrees (crossover 3.07 MHz) | 66.4 (ss_cold) to 98.4 degrees (ff_hot) | extracted core | met |
 | output common mode 2 us after enable | at most 10 mV | 0.23 mV (settled 1.06 mV) | 0.48 (ff_cold) to 5.78 mV (ff_hot) | extracted core | met |
 | the same, mismatch at tt | at most 10 mV | | 0.22 to 3.18 mV over six samples | extracted core | met |
@@ -53,12 +53,12 @@ Every figure below comes from one run of `.ci/run` on a fresh clone with an empt
 | flow slack and violations | no negative slack, no violation | | | | open, the flow is not run |
 
 
-The project adds rows for the start-up sequence, the phase drivers and matching. The gate rows compare each transconductor gate, 20 ns after hold falls, with its bias line once the line has recovered from the boost turning off. The step bench enters standby for 0.5 us after its first step and then repeats the step.
+The project adds rows for the start-up sequence, the phase drivers and matching. The gate rows compare each transconductor gate, 20 ns after hold falls, with its bias line 900 ns after hold falls. The step bench enters standby for 0.5 us after its first step and then repeats the step.
 
 | row | limit | tt | other corners or samples | status |
 |---|---|---|---|---|
 | gate error when hold falls, cold start | at most 1 mV | 0.18 mV | 0.09 (ss_cold) to 0.26 mV (ff_hot) | met |
-| the same, mismatch at tt | at most 1 mV | | 0.12 to 1.94 mV over six samples | open |
+| the same, mismatch at tt | at most 1 mV | | 0.12 to 1.94 mV over six samples (0.08 to 0.38 mV over five samples after the bias change below) | open, one sample has no figure |
 | gate error when hold falls, after standby | at most 1 mV | 0.18 mV | 0.09 (ss_cold) to 0.26 mV (ff_hot) | met |
 | output common mode 2 us after a standby exit | at most 10 mV | 0.29 mV | 0.42 (ff_cold) to 6.95 mV (ss_cold) | met |
 | step gain after standby against a cold start | at most 0.05 dB at tt | 0.009 dB | | met |
@@ -72,6 +72,29 @@ The project adds rows for the start-up sequence, the phase drivers and matching.
 Supply power is 2.65 mW at tt from the transistors, with the sequencer in d_cosim. The sequencer adds about 0.25 mW by estimate, not simulated: 18 flip-flops at 0.041 pJ of clock energy each (sky130_fd_sc_hd__dfrtp_1 at tt, from the kit's Liberty) at 200 MHz is 0.15 mW, and the clock pins with an estimated 100 fF of clock wiring add about 0.1 mW.
 
 The list of open items, `signoff/pending`, gives every row and part that is not met or not built yet, each with its figure.
+
+Start-up bias after the CI run
+------------------------------
+
+After the CI run, the boost groups of crlpf_bias were made to stop about 525 ns after en rises at tt, before hold falls, so that the gm-cell gates follow vbn and vbp to their running value and keep that value when hold falls. vbp gained a second running unit, and the vbn sources a light gate line of their own, so that both lines settle in time (`doc/failures.rst`, the attempts under "Gate error under mismatch"). The start-up bench was rerun on that design with `signoff sim` at the five corners and on six samples at tt, and the step bench at tt, both with the extracted rotor.
+
+| figure | CI run | rerun |
+|---|---|---|
+| gate error when hold falls, tt | 0.18 mV | 0.09 mV |
+| the same, other corners | 0.09 (ss_cold) to 0.26 mV (ff_hot) | 0.17 (ff_cold) to 0.28 mV (ss_hot) |
+| the same, six samples at tt | 0.12 to 1.94 mV | 0.38, 0.24, 0.11, 0.08, 0.17 mV, and no figure from sample 6 (0.20 mV from its raw file) |
+| output common mode 2 us after enable, tt | 0.23 mV | 0.13 mV |
+| the same, other corners | 0.48 (ff_cold) to 5.78 mV (ff_hot) | 0.22 (ff_cold) to 5.34 mV (ff_hot) |
+| the same, six samples at tt | 0.22 to 3.18 mV | 0.51, 0.31, 0.54, 2.65, 0.69 mV, and no figure from sample 6 (3.19 mV from its raw file) |
+| CMFB phase margin, tt | 82.7 degrees | 82.1 degrees |
+| the same, other corners | 66.4 (ss_cold) to 98.4 degrees (ff_hot) | 66.6 (ss_cold) to 98.2 degrees (ff_hot) |
+| gate error after standby, tt | 0.18 mV | 0.10 mV |
+| output common mode 2 us after a standby exit, tt | 0.29 mV | 1.11 mV |
+| step gain after standby against a cold start | 0.009 dB | 0.007 dB |
+| gain, bandwidth and fit residual, tt | 9.01 dB, 519.1 kHz, 0.059 % | 9.01 dB, 519.2 kHz, 0.059 % |
+| supply power, tt | 2.65 mW | 2.73 mW |
+
+The samples are new draws, because the added devices change the order in which each sample is drawn. In sample 6 the post of the start-up bench stopped at the loop-gain fit, whose lowest tone read a return ratio of 0.947 at 1.11 MHz while the output common mode was still moving, so signoff has no figure from that run and both sample rows of the start-up bench are open items. The gm bench, which carries the gm-cell with its bias and CMFB, reads the same gate error at block level in seconds per run: 0.07 to 0.25 mV over its six samples (row `gm_gate_settling_mismatch`) and 0.10 to 0.28 mV at the five corners, against 0.31 to 1.61 mV and 0.10 to 0.25 mV before the change (schematic). The noise bench at tt read 12.05 nV/rtHz, as before. The step bench at the other corners and the rejection bench were not rerun.
 
 Layout
 ------
