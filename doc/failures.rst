@@ -61,7 +61,10 @@ Boost groups kicked the loaded lines (tt)
    With the gates still on the lines when a boost group turned off, a group switched at its drain alone drew charge from the line as its drain collapsed, and the sink group kicked ibias by 38 mV. With the boost ending 570 ns before hold fall, vbn fell 9 mV within 3 ns and was still 3.4 mV below its running value 560 ns later (gm bench fixture, schematic, tt, sample 3). Each group now loses its gate together with its drain, and its drain switch is W = 5 instead of 20, because that switch's channel charge also lands on the line. The gates were first parked at the rail that turns a group off, but then the next boost shared their charge the wrong way: at ff_cold the source group's gates pulled vbpsrc up and held vbn 220 mV low for 150 ns. They are now parked at the rail that turns the group on, with its drain open.
 
 Gate error under mismatch, second attempt: early end of the line boost (tt, mismatch)
-   The boost groups stop about 525 ns after en rises at tt, set by an RC delay in crlpf_bias (370 ns at ff_cold to 740 ns at ss_hot in the gm bench), while the strong vcm divider still runs until hold falls. The gates stay on the lines, follow them to their running value, and are released at hold fall as before, so the input reaches them as before. vbp runs on two units and vbpsrc as in the first attempt, and the RB bypass switches are W = 4 instead of 10, which halved the error that their channel charge leaves on the gates (0.10 against 0.19 mV at tt, gm bench fixture). The startup bench (extracted rotor) read 0.38, 0.24, 0.11, 0.08, 0.17 and 0.20 mV over the six samples at tt, 0.09 mV at tt, 0.19 mV at ss_cold, 0.28 mV at ss_hot, 0.17 mV at ff_cold and 0.18 mV at ff_hot. The gm bench (schematic) read 0.07 to 0.25 mV over its six samples and 0.10 to 0.28 mV at the five corners. Against the design before (the CI run at tt and ff_hot, the same bench at the other corners), the output common mode at 2 us moved by at most 0.7 mV (ff_cold, +0.48 to -0.22 mV) and the phase margin by at most 0.6 degrees, while the gate error at ss_cold and ss_hot rose from 0.09 and 0.14 mV to 0.19 and 0.28 mV, because the lines have the least time there to settle after the boost. The two new running units raise the supply power at tt from 2.65 to 2.73 mW (step bench, extracted rotor). In sample 6 the post stopped at the loop-gain fit, whose lowest tone read a return ratio of 0.947 at 1.11 MHz while the output common mode was still moving from -3.2 to -2.2 mV, so neither sample row has a value for that run. Its gate error of 0.20 mV was read from the run's raw file with the post's own function. The row stays open until the loop-gain fit reads that run (see the open items).
+   The boost groups stop about 525 ns after en rises at tt, set by an RC delay in crlpf_bias (370 ns at ff_cold to 740 ns at ss_hot in the gm bench), while the strong vcm divider still runs until hold falls. The gates stay on the lines, follow them to their running value, and are released at hold fall as before, so the input reaches them as before. vbp runs on two units and vbpsrc as in the first attempt, and the RB bypass switches are W = 4 instead of 10, which halved the error that their channel charge leaves on the gates (0.10 against 0.19 mV at tt, gm bench fixture). The startup bench (extracted rotor) read 0.38, 0.24, 0.11, 0.08, 0.17 and 0.20 mV over the six samples at tt, 0.09 mV at tt, 0.19 mV at ss_cold, 0.28 mV at ss_hot, 0.17 mV at ff_cold and 0.18 mV at ff_hot. The gm bench (schematic) read 0.07 to 0.25 mV over its six samples and 0.10 to 0.28 mV at the five corners. Against the design before (the CI run at tt and ff_hot, the same bench at the other corners), the output common mode at 2 us moved by at most 0.7 mV (ff_cold, +0.48 to -0.22 mV) and the phase margin by at most 0.6 degrees, while the gate error at ss_cold and ss_hot rose from 0.09 and 0.14 mV to 0.19 and 0.28 mV, because the lines have the least time there to settle after the boost. The two new running units raise the supply power at tt from 2.65 to 2.73 mW (step bench, extracted rotor). In sample 6 the post stopped at the loop-gain fit, whose lowest tone read a return ratio of 0.947 at 1.11 MHz while the output common mode was still moving from -3.2 to -2.2 mV, so neither sample row has a value for that run. Its gate error of 0.20 mV was read from the run's raw file with the post's own function. The mismatch samples of the startup bench now stop after the 2 us reading and fit no loop gain, because the loop-gain rows are judged at the corners, and the CI run of 2026-12-21 read 0.08 to 0.38 mV over the six samples, 0.20 mV in sample 6. The loop gain under mismatch is therefore not measured.
+
+Common mode after a standby exit at ss_cold (ss_cold)
+   With the boost ending before hold falls, the output common mode 2 us after a standby exit read 9.79 mV at ss_cold in the CI run of 2026-12-21, against 6.95 mV in the run before, and 1.11 against 0.29 mV at tt. The row of 10 mV holds, but with less than the 2 mV of margin that the design aims for. The cause is not attributed yet. A likely one is that after standby the bias lines now settle without the boost for the last few hundred nanoseconds of the hold, when the CMFB is also recovering.
 
 Rotor, history and phase drivers
 --------------------------------

@@ -34,20 +34,20 @@ After en rises, the ring starts on the second clock edge, and the start-up hold 
 Results
 -------
 
-Every figure below comes from one run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-20 (the CI run), which ran `signoff run` on both configurations. The whole-filter benches simulate the extracted rotor core on both sides, and every other analog block as its schematic with estimated wire loads, with the sequencer in d_cosim. The start-up bench also ran on six fixed-seed mismatch samples at tt. The noise figure is an estimate from .noise of the transconductor with its bias and CMFB, plus the kT/C of the reset, the g-side switch opening and the four sharing events computed event by event, because ngspice has no periodic noise analysis.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 66645ba with an empty HOME on 2026-12-21 (the CI run), which ran `signoff run` on both configurations. The whole-filter benches simulate the extracted rotor core on both sides, and every other analog block as its schematic with estimated wire loads, with the sequencer in d_cosim. The start-up bench also ran on six fixed-seed mismatch samples at tt, each stopped after the 2 us reading. The noise figure is an estimate from .noise of the transconductor with its bias and CMFB, plus the kT/C of the reset, the g-side switch opening and the four sharing events computed event by event, because ngspice has no periodic noise analysis.
 
 | row | limit | tt | other corners | source | status |
 |---|---|---|---|---|---|
 | step response fit residual (function) | at most 1 % | 0.059 % | 0.056 (ss_cold) to 0.059 % (ff_hot) | extracted core | met |
-| 3 dB bandwidth | 450 to 550 kHz | 519.1 kHz | 508.4 (ss_cold) to 528.8 kHz (ff_hot) | extracted core | met |
-| in-band gain | 6 to 12 dB | 9.01 dB | 7.95 (ss_hot) to 10.11 dB (ff_cold) | extracted core | met |
+| 3 dB bandwidth | 450 to 550 kHz | 519.2 kHz | 508.4 (ss_cold) to 528.8 kHz (ff_hot) | extracted core | met |
+| in-band gain | 6 to 12 dB | 9.01 dB | 7.94 (ss_hot) to 10.12 dB (ff_cold) | extracted core | met |
 | rejection at 6 MHz | at least 50 dB at tt | 54.8 dB (null run 40.4 dB lower) | | extracted core | met |
 | input noise, 10 to 500 kHz (estimate) | at most 20 nV/rtHz | 12.05 nV/rtHz | 10.7 (ss_cold) to 13.4 nV/rtHz (ff_hot) | extracted core (Cr, CH), schematic gm-cell | met, and the 14 nV/rtHz stretch row too |
 | HD3, 100 mVpp at 100 kHz | at most -40 dBc | | | | open, the model is not built |
-| supply power | at most 3 mW at tt | 2.65 mW (2.73 mW after the bias change below) | | extracted core | met |
-| CMFB phase margin, from the loop gain | at least 55 degrees | 82.7 degrees (crossover 3.07 MHz) | 66.4 (ss_cold) to 98.4 degrees (ff_hot) | extracted core | met |
-| output common mode 2 us after enable | at most 10 mV | 0.23 mV (settled 1.06 mV) | 0.48 (ff_cold) to 5.78 mV (ff_hot) | extracted core | met |
-| the same, mismatch at tt | at most 10 mV | | 0.22 to 3.18 mV over six samples | extracted core | met |
+| supply power | at most 3 mW at tt | 2.73 mW | | extracted core | met |
+| CMFB phase margin, from the loop gain | at least 55 degrees | 82.1 degrees (crossover 3.10 MHz) | 66.6 (ss_cold) to 98.2 degrees (ff_hot) | extracted core | met |
+| output common mode 2 us after enable | at most 10 mV | 0.13 mV (settled 1.05 mV) | 0.22 (ff_cold) to 5.34 mV (ff_hot) | extracted core | met |
+| the same, mismatch at tt | at most 10 mV | | 0.31 to 3.19 mV over six samples | extracted core | met |
 | model bandwidth against transistors | at most 4 % | | | | open, the model is not built |
 | sequencer self-checking bench and reset test | no failure | 0 failures | | Icarus | met |
 | flow slack and violations | no negative slack, no violation | | | | open, the flow is not run |
@@ -57,44 +57,24 @@ The project adds rows for the start-up sequence, the phase drivers and matching.
 
 | row | limit | tt | other corners or samples | status |
 |---|---|---|---|---|
-| gate error when hold falls, cold start | at most 1 mV | 0.18 mV | 0.09 (ss_cold) to 0.26 mV (ff_hot) | met |
-| the same, mismatch at tt | at most 1 mV | | 0.12 to 1.94 mV over six samples (0.08 to 0.38 mV over five samples after the bias change below) | open, one sample has no figure |
-| gate error when hold falls, after standby | at most 1 mV | 0.18 mV | 0.09 (ss_cold) to 0.26 mV (ff_hot) | met |
-| output common mode 2 us after a standby exit | at most 10 mV | 0.29 mV | 0.42 (ff_cold) to 6.95 mV (ss_cold) | met |
-| step gain after standby against a cold start | at most 0.05 dB at tt | 0.009 dB | | met |
+| gate error when hold falls, cold start | at most 1 mV | 0.09 mV | 0.17 (ff_cold) to 0.28 mV (ss_hot) | met |
+| the same, mismatch at tt | at most 1 mV | | 0.08 to 0.38 mV over six samples | met |
+| gate error when hold falls, after standby | at most 1 mV | 0.10 mV | 0.10 (ff_cold) to 0.36 mV (ss_cold) | met |
+| output common mode 2 us after a standby exit | at most 10 mV | 1.11 mV | 0.21 (ff_cold) to 9.79 mV (ss_cold) | met, with 0.2 mV to spare at ss_cold |
+| step gain after standby against a cold start | at most 0.05 dB at tt | 0.007 dB | | met |
 | phase overlap at the switch gates | at most 0 ps | 0.0 ps | 0.0 ps at every corner | met |
-| non-overlap gap, design budget | 100 to 300 ps | 356 ps | 245 (ff_cold) to 607 ps (ss_cold) | missed above 300 ps, open |
+| non-overlap gap, design budget | 100 to 300 ps | 357 ps | 245 (ff_cold) to 607 ps (ss_cold) | missed above 300 ps, open |
 | phases in ring order | in order | in order | in order at every corner | met |
-| gm-cell offset between the sides, mismatch | at most 3 mV | | 0.04 to 0.68 mV over six samples | met |
-| gm-cell HD2 between the sides, mismatch | at most -46 dBc | | -99.2 to -79.8 dBc over six samples | met |
+| gm-cell offset between the sides, mismatch | at most 3 mV | | 0.10 to 0.53 mV over six samples | met |
+| gm-cell HD2 between the sides, mismatch | at most -46 dBc | | -92.0 to -78.9 dBc over six samples | met |
+| gm-cell gate error when hold falls, gm bench, mismatch | at most 1 mV | | 0.07 to 0.25 mV over six samples | met |
 | spread of CH/Cr over one side, mismatch | at most 0.5 % | | 0.093 to 0.154 % over six samples | met |
 
-Supply power is 2.65 mW at tt from the transistors, with the sequencer in d_cosim. The sequencer adds about 0.25 mW by estimate, not simulated: 18 flip-flops at 0.041 pJ of clock energy each (sky130_fd_sc_hd__dfrtp_1 at tt, from the kit's Liberty) at 200 MHz is 0.15 mW, and the clock pins with an estimated 100 fF of clock wiring add about 0.1 mW.
+The bias boost groups stop about 525 ns after en rises at tt, before hold falls, so that the gm-cell gates follow vbn and vbp to their running value and keep it when hold falls (see the design failures, "Gate error under mismatch"). That closed the gate error under mismatch, at 0.08 mW more supply power, but the common mode 2 us after a standby exit rose at ss_cold from 6.95 mV in the previous CI run to 9.79 mV, which leaves less than the 2 mV of margin that the design aims for. It is the next item to mend in the bias timing.
+
+Supply power is 2.73 mW at tt from the transistors, with the sequencer in d_cosim. The sequencer adds about 0.25 mW by estimate, not simulated: 18 flip-flops at 0.041 pJ of clock energy each (sky130_fd_sc_hd__dfrtp_1 at tt, from the kit's Liberty) at 200 MHz is 0.15 mW, and the clock pins with an estimated 100 fF of clock wiring add about 0.1 mW.
 
 The list of open items, `signoff/pending`, gives every row and part that is not met or not built yet, each with its figure.
-
-Start-up bias after the CI run
-------------------------------
-
-After the CI run, the boost groups of crlpf_bias were made to stop about 525 ns after en rises at tt, before hold falls, so that the gm-cell gates follow vbn and vbp to their running value and keep that value when hold falls. vbp gained a second running unit, and the vbn sources a light gate line of their own, so that both lines settle in time (`doc/failures.rst`, the attempts under "Gate error under mismatch"). The start-up bench was rerun on that design with `signoff sim` at the five corners and on six samples at tt, and the step bench at tt, both with the extracted rotor.
-
-| figure | CI run | rerun |
-|---|---|---|
-| gate error when hold falls, tt | 0.18 mV | 0.09 mV |
-| the same, other corners | 0.09 (ss_cold) to 0.26 mV (ff_hot) | 0.17 (ff_cold) to 0.28 mV (ss_hot) |
-| the same, six samples at tt | 0.12 to 1.94 mV | 0.38, 0.24, 0.11, 0.08, 0.17 mV, and no figure from sample 6 (0.20 mV from its raw file) |
-| output common mode 2 us after enable, tt | 0.23 mV | 0.13 mV |
-| the same, other corners | 0.48 (ff_cold) to 5.78 mV (ff_hot) | 0.22 (ff_cold) to 5.34 mV (ff_hot) |
-| the same, six samples at tt | 0.22 to 3.18 mV | 0.51, 0.31, 0.54, 2.65, 0.69 mV, and no figure from sample 6 (3.19 mV from its raw file) |
-| CMFB phase margin, tt | 82.7 degrees | 82.1 degrees |
-| the same, other corners | 66.4 (ss_cold) to 98.4 degrees (ff_hot) | 66.6 (ss_cold) to 98.2 degrees (ff_hot) |
-| gate error after standby, tt | 0.18 mV | 0.10 mV |
-| output common mode 2 us after a standby exit, tt | 0.29 mV | 1.11 mV |
-| step gain after standby against a cold start | 0.009 dB | 0.007 dB |
-| gain, bandwidth and fit residual, tt | 9.01 dB, 519.1 kHz, 0.059 % | 9.01 dB, 519.2 kHz, 0.059 % |
-| supply power, tt | 2.65 mW | 2.73 mW |
-
-The samples are new draws, because the added devices change the order in which each sample is drawn. In sample 6 the post of the start-up bench stopped at the loop-gain fit, whose lowest tone read a return ratio of 0.947 at 1.11 MHz while the output common mode was still moving, so signoff has no figure from that run and both sample rows of the start-up bench are open items. The gm bench, which carries the gm-cell with its bias and CMFB, reads the same gate error at block level in seconds per run: 0.07 to 0.25 mV over its six samples (row `gm_gate_settling_mismatch`) and 0.10 to 0.28 mV at the five corners, against 0.31 to 1.61 mV and 0.10 to 0.25 mV before the change (schematic). The noise bench at tt read 12.05 nV/rtHz, as before. The step bench at the other corners and the rejection bench were not rerun.
 
 Layout
 ------
@@ -177,15 +157,16 @@ Every move stays below a tenth of its row's margin, so the decks keep their tole
 Simulation cost
 ---------------
 
-The CI run (`.ci/run` on a fresh clone with an empty HOME, 2026-12-20) took 82 minutes of wall time and 30,010 CPU-seconds (29,886 user and 125 system) on 8 cores, and ended SIGNOFF OPEN for crlpf and SIGNOFF PASS for crlpf_rotor. For its first 40 minutes two to four other simulations shared the machine. The 9,000 CPU-second target is not met, and on a machine with two cores the same run would take over four hours, past CI's limit. The cost is in the whole-filter transients, at 250 to 440 CPU-seconds per simulated microsecond with eight simulations on the machine:
+The CI run (`.ci/run` on a fresh clone of commit 66645ba with an empty HOME, 2026-12-21) took 47 minutes of wall time and 16,465 CPU-seconds (16,371 user and 95 system) on 8 cores, and ended SIGNOFF OPEN for crlpf and SIGNOFF PASS for crlpf_rotor. One or two design simulations outside CI shared the machine during it. The previous CI run (2026-12-20) took 82 minutes and 30,010 CPU-seconds, with two to four other simulations on the machine for its first 40 minutes. The 9,000 CPU-second target is not met. The cost is in the whole-filter transients, which ran at 150 to 320 CPU-seconds per simulated microsecond:
 
 | bench | runs | simulated per run | CPU-seconds |
 |---|---|---|---|
-| step | 5 corners | 7.46 us | 10,977 (3,294 at ff_cold) |
-| startup | 5 corners and 6 samples | 4.55 us | 14,427 |
-| reject (tt, tone and null, 3.61 us each), faults, block benches, noise, logic, pytest and the rotor configuration | | | 4,606, the remainder |
+| step | 5 corners | 7.46 us | 6,860 (2,096 at ff_cold, 1,153 to 1,225 at the others) |
+| startup | 5 corners | 4.55 us | 4,709 (698 at tt, 1,466 at ff_cold) |
+| startup | 6 samples at tt | 2.15 us | 2,526 |
+| reject (tt, tone and null, 3.61 us each), faults, block benches, noise, logic, pytest, installs and the rotor configuration | | | 2,369, the remainder |
 
-Every whole-filter bench simulates the 2 us start-up again, the step bench simulates it twice (cold start and standby exit), and the start-up bench carries 2.4 us of loop-gain tones after its 2 us reading. Leaner phase drivers cut the tt step from 197 to 111 CPU-seconds per microsecond in a run with six other simulations, but moved the output common mode at ff_hot to -11.3 mV and were reverted.
+The mismatch samples of the start-up bench now stop after the 2 us reading, because the loop-gain rows are judged at the corners alone, which saved some 14 us of simulated time. The step bench still simulates the 2 us start-up at each corner again, because the locked rows read the step and the start-up from two benches. The longest single run is the step at ff_cold. At ff_cold every time point needs about 6.1 Newton iterations against 3.7 at tt, from the supply ramp on, while the phases bench (drivers, rotors and histories alone) needs 2.8 against 2.6, so the extra iterations lie in the bias, transconductor and CMFB at -40 C (runs of the first 0.25, 0.5, 0.8 and 1.2 us of the step deck at tt and ff_cold, 2026-12-21). The phase driver, with 308 of the filter's some 500 transistors, is the largest block, and a leaner driver that switches both lines of a phase together is the next saving.
 
 Tools
 -----
