@@ -120,6 +120,7 @@ Two more benches of that configuration run through `signoff sim` at any corner. 
 | gm | HD3, 100 mVpp at 100 kHz | -76.0 dBc | -71.3 dBc | -75.8 dBc |
 | gm | transconductance at the pins | 0.964 mS | 0.944 mS | 0.993 mS |
 | gm | output common mode less vcm | -2.5 mV | -2.0 mV | -3.0 mV |
+| gm | gate error when hold falls (after the bias change) | 0.13 mV | 0.35 mV | 0.42 mV |
 | noise | input noise, 10 to 500 kHz (estimate) | 13.4 nV/rtHz | 11.1 nV/rtHz | 12.9 nV/rtHz |
 | phases | non-overlap gap | 347 ps | 607 ps | 251 ps |
 | phases | overlap | 0 | 0 | 0 |
@@ -127,7 +128,7 @@ Two more benches of that configuration run through `signoff sim` at any corner. 
 | rotor_cr | Cr spread | 0.021 % | 0.094 % | 0.014 % |
 | rotor_cr | effective CH/Cr | 25.56 | 25.53 | 27.02 |
 
-Every block works at the crossings, with no overlap and the phases in order. The non-overlap gap exceeds its 300 ps design budget at ss_cold_low_passives and ff_hot_low_supply, as it does at ss_cold and ss_hot, and the row phase_gap_max stays open with these figures. CH/Cr moves with the MIM corner against the wiring, which does not follow it, by -3 % to +3 % around its 26.34 at tt.
+The gm and noise benches ran again at the three crossings on 2026-12-21, on the design of the CI run with the bias boost ending before hold falls. Their HD3, transconductance, output common mode and noise moved by at most 0.05 dB, 0.001 mS, 0.02 mV and 0.05 nV/rtHz against the rounded figures of the table, and the gate error row was added from that run. Every block works at the crossings, with no overlap and the phases in order. The non-overlap gap exceeds its 300 ps design budget at ss_cold_low_passives and ff_hot_low_supply, as it does at ss_cold and ss_hot, and the row phase_gap_max stays open with these figures. CH/Cr moves with the MIM corner against the wiring, which does not follow it, by -3 % to +3 % around its 26.34 at tt.
 
 Simulator tolerances
 --------------------
