@@ -64,7 +64,7 @@ Gate error under mismatch, second attempt: early end of the line boost (tt, mism
    The boost groups stop about 525 ns after en rises at tt, set by an RC delay in crlpf_bias (370 ns at ff_cold to 740 ns at ss_hot in the gm bench), while the strong vcm divider still runs until hold falls. The gates stay on the lines, follow them to their running value, and are released at hold fall as before, so the input reaches them as before. vbp runs on two units and vbpsrc as in the first attempt, and the RB bypass switches are W = 4 instead of 10, which halved the error that their channel charge leaves on the gates (0.10 against 0.19 mV at tt, gm bench fixture). The startup bench (extracted rotor) read 0.38, 0.24, 0.11, 0.08, 0.17 and 0.20 mV over the six samples at tt, 0.09 mV at tt, 0.19 mV at ss_cold, 0.28 mV at ss_hot, 0.17 mV at ff_cold and 0.18 mV at ff_hot. The gm bench (schematic) read 0.07 to 0.25 mV over its six samples and 0.10 to 0.28 mV at the five corners. Against the design before (the CI run at tt and ff_hot, the same bench at the other corners), the output common mode at 2 us moved by at most 0.7 mV (ff_cold, +0.48 to -0.22 mV) and the phase margin by at most 0.6 degrees, while the gate error at ss_cold and ss_hot rose from 0.09 and 0.14 mV to 0.19 and 0.28 mV, because the lines have the least time there to settle after the boost. The two new running units raise the supply power at tt from 2.65 to 2.73 mW (step bench, extracted rotor). In sample 6 the post stopped at the loop-gain fit, whose lowest tone read a return ratio of 0.947 at 1.11 MHz while the output common mode was still moving from -3.2 to -2.2 mV, so neither sample row has a value for that run. Its gate error of 0.20 mV was read from the run's raw file with the post's own function. The mismatch samples of the startup bench now stop after the 2 us reading and fit no loop gain, because the loop-gain rows are judged at the corners, and the CI run of 2026-12-21 read 0.08 to 0.38 mV over the six samples, 0.20 mV in sample 6. The loop gain under mismatch is therefore not measured.
 
 Common mode after a standby exit at ss_cold (ss_cold)
-   With the boost ending before hold falls, the output common mode 2 us after a standby exit read 9.79 mV at ss_cold in the CI run of 2026-12-21, against 6.95 mV in the run before, and 1.11 against 0.29 mV at tt. The row of 10 mV holds, but with less than the 2 mV of margin that the design aims for. The cause is not attributed yet. A likely one is that after standby the bias lines now settle without the boost for the last few hundred nanoseconds of the hold, when the CMFB is also recovering.
+   With the boost ending before hold falls, the output common mode 2 us after a standby exit read 9.79 mV at ss_cold in the CI run of 2026-12-21, against 6.95 mV in the run before, and 1.11 against 0.29 mV at tt. The row of 10 mV holds, but with less than the 2 mV of margin that the design aims for. A diagnostic pair of step runs at ss_cold on 2026-12-21 (``signoff sim`` of the step bench, extracted rotor, the design before the boost change against the design of the CI run) put the cause in the common-mode loop's recovery after standby, not in the bias lines. In both designs vbn, vbp and the gm-cell gates are within 0.3 mV of their final values 0.9 us after the exit. The common mode of g, however, sits 19 to 22 mV below mid-rail from 0.9 to 1.3 us after the exit, against 15 to 18 mV before, and the output common mode 2 us after the exit reads -9.8 against -7.0 mV. After the cold start the two designs agree within 0.4 mV. The same runs read the step gain after standby 0.184 dB away from the cold start at ss_cold, against 0.075 dB before. That row is judged at tt alone (0.007 dB), but at ss_cold the filter is still recovering when the second step comes.
 
 Rotor, history and phase drivers
 --------------------------------
