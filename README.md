@@ -70,7 +70,7 @@ The project adds rows for the start-up sequence, the phase drivers and matching.
 | gm-cell gate error when hold falls, gm bench, mismatch | at most 1 mV | | 0.07 to 0.25 mV over six samples | met |
 | spread of CH/Cr over one side, mismatch | at most 0.5 % | | 0.093 to 0.154 % over six samples | met |
 
-The bias boost groups stop about 525 ns after en rises at tt, before hold falls, so that the gm-cell gates follow vbn and vbp to their running value and keep it when hold falls (see the design failures, "Gate error under mismatch"). That closed the gate error under mismatch, at 0.08 mW more supply power, but the common mode 2 us after a standby exit rose at ss_cold from 6.95 mV in the previous CI run to 9.79 mV, which leaves less than the 2 mV of margin that the design aims for. It is the next item to mend in the bias timing.
+The bias boost groups stop about 525 ns after en rises at tt, before hold falls, so that the gm-cell gates follow vbn and vbp to their running value and keep it when hold falls (see the design failures, "Gate error under mismatch"). That closed the gate error under mismatch, at 0.08 mW more supply power, but the common mode 2 us after a standby exit rose at ss_cold from 6.95 mV in the previous CI run to 9.79 mV, which leaves less than the 2 mV of margin that the design aims for. A diagnostic pair of step runs at ss_cold puts the cause in the common-mode loop's recovery after standby rather than in the bias lines (see the design failures, "Common mode after a standby exit at ss_cold"), and it is the next item to mend.
 
 Supply power is 2.73 mW at tt from the transistors, with the sequencer in d_cosim. The sequencer adds about 0.25 mW by estimate, not simulated: 18 flip-flops at 0.041 pJ of clock energy each (sky130_fd_sc_hd__dfrtp_1 at tt, from the kit's Liberty) at 200 MHz is 0.15 mW, and the clock pins with an estimated 100 fF of clock wiring add about 0.1 mW.
 
