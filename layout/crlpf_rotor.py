@@ -7,11 +7,15 @@ import klayout.db as db
 
 # switch matrix devices, as in the schematic
 NMOS_TYPE = "nfet_01v8_lvt"
-PMOS_TYPE = "pfet_01v8"
+PMOS_TYPE = "pfet_01v8_lvt"
 NMOS_W = 30.0  # 430 Ohm at mid-rail at ss_cold
-PMOS_W = 30.0
+PMOS_W = 30.0  # conducts above mid-rail at ss_cold, where the nmos is off
 NMOS_L = 0.15
-PMOS_L = 0.15
+PMOS_L = 0.35  # shortest pfet_01v8_lvt
+# The pmos half opens first, and at g most of its channel charge stays on Cr, so the nmos
+# there is wider and takes back about as much. Its four fingers fit the row's nmos band.
+NMOS_G_W = 50.0
+NMOS_G_FINGERS = 4
 # Every finger is a device of its own in the extracted netlist, which both sides of every
 # whole-filter bench simulate, so the gates have two fingers of 15 um.
 NMOS_FINGERS = 2
@@ -358,9 +362,17 @@ def draw_matrix(d, x0, top):
     fingers = finger_count(NMOS_FINGERS)
     if finger_count(PMOS_FINGERS) != fingers:
         raise ValueError("NMOS and PMOS share their S/D columns")
+    g_fingers = finger_count(NMOS_G_FINGERS)
+    if g_fingers < fingers or NMOS_G_W / g_fingers > row.nw_finger:
+        raise ValueError("the nmos at g must fit the row's nmos band")
     slot = max(NMOS_L, PMOS_L)
     diffusion = (fingers + 1) * SD + fingers * slot
-    width = snap(12 * PHASE_PITCH + SIGNAL_GAP + 3 * LINE_PITCH + 2 * LINE_OFFSET + max(1.0, diffusion / 2))
+    g_diffusion = (g_fingers + 1) * SD + g_fingers * slot
+
+    # The nmos at g shares the pmos S/D columns and adds its further fingers on the right,
+    # beyond the signal line's shield, which widens every column alike.
+    reach = max(diffusion, g_diffusion) - diffusion / 2
+    width = snap(12 * PHASE_PITCH + SIGNAL_GAP + 3 * LINE_PITCH + 2 * LINE_OFFSET + max(1.0, reach))
     spine = (x0, x0 + 1.0)
     first = x0 + 1.8
     last = first + 6 * width
@@ -410,25 +422,30 @@ def draw_matrix(d, x0, top):
             dx = snap(line_x(position, SIGNAL_LINE) + LINE_W / 2 - diffusion / 2)
             ny0, ny1 = y + row.ndiff[0], y + row.ndiff[1]
             py0, py1 = y + row.pdiff[0], y + row.pdiff[1]
+            n_fingers, n_width = fingers, diffusion
+            if POSITIONS[position] == "g":
+                n_fingers, n_width = g_fingers, g_diffusion
+                ny1 = ny0 + NMOS_G_W / g_fingers
 
-            d.box("nsdm", dx - 0.125, ny0 - 0.125, dx + diffusion + 0.125, ny1 + 0.125)
+            d.box("nsdm", dx - 0.125, ny0 - 0.125, dx + n_width + 0.125, ny1 + 0.125)
             d.box("psdm", dx - 0.125, py0 - 0.125, dx + diffusion + 0.125, py1 + 0.125)
             if NMOS_TYPE.endswith("_lvt"):
-                d.box("lvtn", dx - 0.18, ny0 - 0.18, dx + diffusion + 0.18, ny1 + 0.18)
+                d.box("lvtn", dx - 0.18, ny0 - 0.18, dx + n_width + 0.18, ny1 + 0.18)
             if PMOS_TYPE.endswith("_lvt"):
                 d.box("lvtn", dx - 0.18, py0 - 0.18, dx + diffusion + 0.18, py1 + 0.18)
-            centres = draw_diffusion(d, dx, ny0, ny1, fingers, slot, NMOS_L,
+            centres = draw_diffusion(d, dx, ny0, ny1, n_fingers, slot, NMOS_L,
                                      (y + row.nbar[0], y + row.nbar[1]), True)
-            draw_diffusion(d, dx, py0, py1, fingers, slot, PMOS_L,
-                           (y + row.pbar[0], y + row.pbar[1]), False)
+            shared = draw_diffusion(d, dx, py0, py1, fingers, slot, PMOS_L,
+                                    (y + row.pbar[0], y + row.pbar[1]), False)
             if row.pw_finger > SIDE_TAP_FINGER:
                 for tx in (dx - 0.63 - 0.41, dx + diffusion + 0.63):
                     draw_side_tap(d, tx, y + row.gap_ntap[0], y + row.ntap[1], py0, py1)
 
             # S/D straps: even columns to the signal line, odd ones to Cr
             for index, xc in enumerate(centres):
-                d.box("met1", xc - 0.16, ny0 + 0.05, xc + 0.16, py1 - 0.05)
                 strap = row.sigstrap if index % 2 == 0 else row.crbus
+                end = py1 - 0.05 if index < len(shared) else y + strap[1]
+                d.box("met1", xc - 0.16, ny0 + 0.05, xc + 0.16, end)
                 d.square("via1", xc, y + sum(strap) / 2, 0.15)
 
             # gate straps cross every line of the column; via2 on the row's own phase
