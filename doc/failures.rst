@@ -103,7 +103,32 @@ Balanced matrix gate (ss_cold, tt, ff_hot)
    phase driver power, both rotors         matrix_offset, tt            0.835 mW                0.928 mW
    ======================================  ===========================  ======================  ======================
 
-   The CI run figures are those of the extracted core. The drawn rotor adds about 270 fF of wiring to each phase line, so the line loads rise by about 6 % (ph) and 22 % (ph_b) there, and the supply power at tt would rise by about 0.09 mW from 2.65 mW (estimate, not simulated). The phases bench at ff_cold on the trial rotor, with its reference PMOS changed to pfet_01v8_lvt for that run, read no overlap and a 168 ps gap. The gate meets the linearity target and holds the output common mode at tt and ff_hot with 4 mV of margin or more, but it does not close the item: the drawn rotor still carries the matrix devices, startup was not run at ss_cold (matrix_offset puts the output there about 4.7 mV lower than with the matrix), and no other row was run with it.
+   The CI run figures are those of the extracted core. The drawn rotor adds about 270 fF of wiring to each phase line, so the line loads rise by about 6 % (ph) and 22 % (ph_b) there, and the supply power at tt would rise by about 0.09 mW from 2.65 mW (estimate, not simulated). The phases bench at ff_cold on the trial rotor, with its reference PMOS changed to pfet_01v8_lvt for that run, read no overlap and a 168 ps gap. On the schematic rotor the gate met the linearity target and held the output common mode at tt and ff_hot with 4 mV of margin or more, but startup was not run at ss_cold, where matrix_offset put the output about 4.7 mV lower than with the matrix. The drawn gate is the next entry.
+
+Balanced gate drawn, output common mode at ss_cold (ss_cold, tt, ff_hot)
+   The drawn core carries the balanced gate of the entry above. Every pfet_01v8_lvt has two fingers of 15 um, and the nfet_01v8_lvt at g has four fingers of 12.5 um, which fit the row's NMOS band. Its two further fingers lie right of the signal line's shield, so every column widened from 16.1 to 17.41 um and the core from 70,696 to 73,465 um2. Each Cr has exactly one gate at g, so every Cr sees the same load from the phase line of the same role, and the extraction puts 0.30 fF more between each Cr and the phase line of its own g slot than between it and the other ph lines (1.15 against 0.85 fF). The core passed ``signoff run signoff/crlpf_rotor.toml -j 1`` at the first attempt. The figures below come from ``signoff sim`` on 2026-12-21 with the extracted core on both sides, and the matrix figures from the CI run of 2026-12-21 and ``make linearity`` of 2026-12-20, also extracted:
+
+   ======================================  ===========================  ======================  ======================
+   figure                                  bench, corner                matrix                  balanced gate
+   ======================================  ===========================  ======================  ======================
+   gain change, 150 mV against 20 mV       matrix_step, ss_cold         -1.22 dB                +0.0076 dB
+   bandwidth change, 150 mV against 20 mV  matrix_step, ss_cold         +13.0 %                 +0.40 %
+   output common mode 2 us after enable    startup, tt                  +0.13 mV                -3.80 mV
+   the same                                startup, ss_cold             -4.68 mV                -8.16 mV
+   the same                                startup, ff_hot              +5.34 mV                +4.21 mV
+   settled output common mode              startup, tt                  +1.05 mV                -2.97 mV
+   the same                                startup, ss_cold, ff_hot                             -6.56, +4.40 mV
+   CMFB phase margin                       startup, tt                  82.1 deg                88.1 deg
+   the same                                startup, ss_cold, ff_hot     66.6, 98.2 deg          76.8, 101.4 deg
+   gate error when hold falls              startup, tt, ss_cold         0.09, 0.19 mV           0.10, 0.19 mV
+   the same                                startup, ff_hot              0.18 mV                 0.18 mV
+   non-overlap gap, overlap                phases, ss_cold              607 ps, 0 ps            620 ps, 0 ps
+   the same                                phases, ff_cold              245 ps, 0 ps            250 ps, 0 ps
+   effective Cr, CH/Cr                     rotor_cr, tt                 1.683 pF, 26.34         1.770 pF, 25.05
+   CH/Cr spread, six mismatch samples      rotor_cr, tt                 0.093 to 0.154 %        0.065 to 0.155 %
+   ======================================  ===========================  ======================  ======================
+
+   The linearity target of 0.0087 dB is met. The output common mode at ss_cold, however, lies 8.16 mV below mid-rail, beyond the 8 mV that keeps the design's 2 mV of margin under the 10 mV row, so the attempt does not close ``matrix_linearity``. The offset of the histories over g now changes sign across the corners. Read from the startup runs' raw files over one rotation 2 us after enable, the output sits 1.5 mV below the common mode of g at ss_cold (g at -6.7 mV) and 9.5 mV above it at ff_hot (g at -5.3 mV), and vcmref, set 0.4 % low for the matrix offset of about +4.5 mV, centres neither corner. At ss_cold the wider NMOS at g takes back more charge than the lvt PMOS leaves there, as matrix_offset had shown on the schematic rotor (1.0 against 7.3 mV). The switch capacitance of the gate raised the effective Cr by 5.2 % at tt, and CH was not changed for it.
 
 Lower signal common mode (ss_cold)
    With the matrix devices, a gate reads 356 Ohm at 0.80 V, 533 Ohm at 0.82 V and 846 Ohm at 0.84 V at ss_cold (switch_levels), and the histories swing about 0.2 V either side of vcm for a 150 mV step (matrix_step). vcm at 0.375 vdd (0.61 V at ss_cold) would keep the histories below 0.82 V. The gm bench at ss_cold, with the vcm, start-up, keeper and vcmref dividers scaled to 0.375 vdd for that run, put 14 mV across the OTA tail against its 96 mV saturation voltage, so the tail current fell from 66.9 to 17.4 uA and the gm of the input pair from 0.334 to 0.147 mS. At mid-rail the tail already sits at its edge (95 mV across). matrix_step at ss_cold with vcm at 0.375 vdd still read a gain change of 0.0161 dB and +0.18 %, because g ramps to 0.95 V, where the gate at g no longer conducts. The common mode stays at mid-rail. Lowering it would take an OTA with a PMOS input pair and a start-up post that reads the output against the lowered level, and it would still leave the gate at g short of the target.
@@ -112,7 +137,7 @@ Extraction lowered CH/Cr (tt)
    The drawn rotor puts about 200 fF of wiring on each Cr node, 270 fF on each phase line and 180 fF on each signal net, against estimates of 30, 30 and 25 fF. The extracted CH/Cr fell by about 5 %. CH rose from 129 to 135 units, which centres the bandwidth between ss_cold and ff_hot by the settling seen at those corners before.
 
 Extracted device count (layout)
-   Twelve fingers of 2.5 um per device gave 864 MOSFETs for the two rotors in the extracted netlist against 144 in the schematic. Each device now has two fingers.
+   Twelve fingers of 2.5 um per device gave 864 MOSFETs for the two rotors in the extracted netlist against 144 in the schematic. Each device now has two fingers, except the NMOS at g of the balanced gate, which has four (312 MOSFETs for the two rotors).
 
 Latch-up spacing with long fingers (layout)
    With 15 um fingers the middle of a diffusion lay more than 15 um from a tap (LU.2, LU.3), and with the 22.5 um fingers of a trial lvt PMOS again (LU.3). A p-tap and an n-tap sit in the gap between the NMOS and PMOS rows, and fingers longer than 20 um get an n-tap beside them, merged with the row's taps.

@@ -34,7 +34,7 @@ After en rises, the ring starts on the second clock edge, and the start-up hold 
 Results
 -------
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 66645ba with an empty HOME on 2026-12-21 (the CI run), which ran `signoff run` on both configurations. The whole-filter benches simulate the extracted rotor core on both sides, and every other analog block as its schematic with estimated wire loads, with the sequencer in d_cosim. The start-up bench also ran on six fixed-seed mismatch samples at tt, each stopped after the 2 us reading. The noise figure is an estimate from .noise of the transconductor with its bias and CMFB, plus the kT/C of the reset, the g-side switch opening and the four sharing events computed event by event, because ngspice has no periodic noise analysis.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 66645ba with an empty HOME on 2026-12-21 (the CI run), which ran `signoff run` on both configurations. The drawn core has since taken the balanced matrix gate, and only the benches named in the design runs outside CI have run with it. The whole-filter benches simulate the extracted rotor core on both sides, and every other analog block as its schematic with estimated wire loads, with the sequencer in d_cosim. The start-up bench also ran on six fixed-seed mismatch samples at tt, each stopped after the 2 us reading. The noise figure is an estimate from .noise of the transconductor with its bias and CMFB, plus the kT/C of the reset, the g-side switch opening and the four sharing events computed event by event, because ngspice has no periodic noise analysis.
 
 | row | limit | tt | other corners | source | status |
 |---|---|---|---|---|---|
@@ -79,41 +79,50 @@ The list of open items, `signoff/pending`, gives every row and part that is not 
 Layout
 ------
 
-`make layout` runs `layout/crlpf_rotor.py`, a klayout.db script, and writes one side's core to `build/layout/crlpf_rotor.gds`. `make picture` draws `doc/crlpf_rotor.png` from it. The 24 Cr units (12.6 by 12.6 um, four per Cr) sit in common centroid inside a ring of 24 dummies whose plates both sit on vss. Each Cr reaches its row of the 6 by 6 transmission-gate matrix on a met4 track between vss shields, through met5 bridges over the other tracks, so every Cr crosses the same tracks and shields. Each gate sits under its own signal line and shields, and the phase lines are ordered so that no two neighbours switch in opposite directions at the same edge. No met3 runs between the capacitor columns, and a vss tie cuts every bottom-plate sheet between rows, because Magic's capm.11 check crashed at random on a sheet edge that ran over all eight rows (no crash in 72 standalone runs of the final GDS).
+`make layout` runs `layout/crlpf_rotor.py`, a klayout.db script, and writes one side's core to `build/layout/crlpf_rotor.gds`. `make picture` draws `doc/crlpf_rotor.png` from it. The 24 Cr units (12.6 by 12.6 um, four per Cr) sit in common centroid inside a ring of 24 dummies whose plates both sit on vss. Each Cr reaches its row of the 6 by 6 transmission-gate matrix on a met4 track between vss shields, through met5 bridges over the other tracks, so every Cr crosses the same tracks and shields. Each gate sits under its own signal line and shields, and the phase lines are ordered so that no two neighbours switch in opposite directions at the same edge. Every device has two fingers, except the NMOS at g, whose four fingers of 12.5 um fill the row's NMOS band and reach right of the signal line's shield. No met3 runs between the capacitor columns, and a vss tie cuts every bottom-plate sheet between rows, because Magic's capm.11 check crashed at random on a sheet edge that ran over all eight rows (no crash in 72 standalone runs of the final GDS).
 
 `signoff run signoff/crlpf_rotor.toml -j 1` (kind analog) checks the core alone: KLayout and Magic DRC, LVS against `cells/crlpf_rotor.spice`, capacitance-only extraction, and the row cr_spread from the bench `rotor_cr`, which reads each Cr and CH from a known charge at the five corners. The limit of 0.5 % is the share of the bandwidth budget left to mismatch.
 
-The drawn core measures 70,696 um2 (from LVS). In the CI run the core passed DRC, LVS, extraction, its row and its layout fault (SIGNOFF PASS), and `rotor_cr` read:
+The drawn core measures 73,465 um2 (from LVS). With the balanced gate (see the design runs below) the core passed DRC, LVS, extraction, its row and its layout fault (SIGNOFF PASS, `signoff run` of commit 424be6d on 2026-12-21), and `rotor_cr` read:
 
-| corner | effective Cr | Cr spread | CH1 | CH/Cr |
+| corner | effective Cr, mean of six | Cr spread | CH1 | CH/Cr |
 |---|---|---|---|---|
-| tt | 1.683 pF | 0.023 % | 44.34 pF | 26.34 |
-| ss_cold | 1.856 pF | 0.055 % | 50.13 pF | 27.00 |
-| ss_hot | 1.866 pF | 0.022 % | 50.14 pF | 26.87 |
-| ff_cold | 1.512 pF | 0.029 % | 38.90 pF | 25.72 |
-| ff_hot | 1.523 pF | 0.018 % | 38.91 pF | 25.55 |
+| tt | 1.770 pF | 0.013 % | 44.33 pF | 25.05 |
+| ss_cold | 1.899 pF | 0.046 % | 50.13 pF | 26.39 |
+| ss_hot | 1.947 pF | 0.016 % | 50.14 pF | 25.75 |
+| ff_cold | 1.599 pF | 0.013 % | 38.89 pF | 24.33 |
+| ff_hot | 1.605 pF | 0.011 % | 38.90 pF | 24.23 |
 
-The extraction of the final layout (the netlist of `signoff run signoff/crlpf_rotor.toml`) puts about 203 fF of wiring on each Cr node, 271 to 274 fF on each phase line and 179 to 180 fF on each signal net, against the 30, 30 and 25 fF that the schematic had estimated. CH rose from 129 to 135 units to keep the bandwidth centred between ss_cold and ff_hot.
+The same bench at tt on six mismatch samples (`signoff sim`, extracted core) read a CH/Cr spread of 0.065 to 0.155 % over one side.
+
+The extraction of that layout (the netlist of `signoff run signoff/crlpf_rotor.toml`) puts 194 fF of wiring on each Cr node, 274 to 277 fF on each ph line, 280 to 283 fF on each ph_b line, 190 fF on g and 167 to 168 fF on h1 to h4 and vcm, against the 30, 30 and 25 fF that the schematic had estimated. The layout with the matrix devices had 203 fF, 273 to 274 fF, 271 to 274 fF, 180 fF and 179 to 180 fF. CH rose from 129 to 135 units to keep the bandwidth centred between ss_cold and ff_hot with the matrix devices, and it was not changed for the balanced gate, whose switch capacitance lowers CH/Cr by about 5 %.
 
 Design runs outside CI
 ----------------------
 
 `make linearity` and `make crossed` run benches of `signoff/extra/crlpf_extra.toml`, a configuration that CI does not run, with the drawn rotor.
 
-`make linearity` judges the transmission-gate matrix at ss_cold, where it is weakest. `switch_levels` sweeps one gate's on-resistance from 0.5 to 1.1 V, and `matrix_step` drives both rotors and histories with the gm-cell's current for a 20 mV and a 150 mV differential input step and fits both responses. Even order cancels between the sides, and a gain change of 0.001 between the two amplitudes stands for about -91 dBc of HD3 at 100 mVpp, a tenth of the gm-cell's own -71 dBc there. It ran once on 2026-12-20, on the design of the CI run below.
+`make linearity` judges the transmission-gate matrix at ss_cold, where it is weakest. `switch_levels` sweeps one gate's on-resistance from 0.5 to 1.1 V, and `matrix_step` drives both rotors and histories with the gm-cell's current for a 20 mV and a 150 mV differential input step and fits both responses. Even order cancels between the sides, and a gain change of 0.001 between the two amplitudes stands for about -91 dBc of HD3 at 100 mVpp. The target is a tenth of the gm-cell's own HD3 there, a gain change of 0.0087 dB.
 
-| figure | matrix (pfet_01v8 W = 30) | trial with pfet_01v8_lvt |
-|---|---|---|
-| largest on-resistance, 0.5 to 1.1 V | 14.5 kOhm | 510 Ohm (W = 45) |
-| gain, 20 mV step | 8.00 dB | |
-| gain change, 150 mV against 20 mV | -1.22 dB | 0.003 dB (W = 60) |
-| bandwidth change, 150 mV against 20 mV | +13.0 % | +0.03 % (W = 60) |
+The drawn core carries the balanced gate: pfet_01v8_lvt W = 30 L = 0.35 in all 36 gates of a side, nfet_01v8_lvt W = 30 in 30 of them and W = 50 in the six gates at g. The matrix of the CI run had pfet_01v8 W = 30 L = 0.15 in every gate. Except for switch_levels, which simulates one gate from the schematic devices, the balanced gate figures come from `signoff sim` on 2026-12-21 with the extracted core of commit 424be6d on both sides, and the matrix figures from `make linearity` on 2026-12-20 and from the CI run, also with the extracted core.
 
-The matrix compresses large signals at ss_cold, because its pfet_01v8 is off at mid-rail there and the nfet_01v8_lvt turns off some 80 mV above it. A pfet_01v8_lvt removes the compression, but its channel charge moved the output common mode 2 us after enable to +8.0 mV at tt and +30.0 mV at ff_hot (W = 45, startup bench), so the matrix keeps pfet_01v8 and the item stays open (`matrix_linearity`). The trial figures come from runs on the design before the drawn rotor.
+| figure | bench, corner | matrix | balanced gate |
+|---|---|---|---|
+| largest on-resistance, 0.5 to 1.1 V | switch_levels, ss_cold (one schematic gate) | 14.5 kOhm | 704 Ohm, 637 Ohm at g |
+| gain, 20 mV step | matrix_step, ss_cold | 8.00 dB | 7.93 dB |
+| gain change, 150 mV against 20 mV | matrix_step, ss_cold | -1.22 dB | +0.0076 dB |
+| bandwidth change, 150 mV against 20 mV | matrix_step, ss_cold | +13.0 % | +0.40 % |
+| output common mode 2 us after enable | startup, tt | +0.13 mV | -3.80 mV |
+| the same | startup, ss_cold | -4.68 mV | -8.16 mV |
+| the same | startup, ff_hot | +5.34 mV | +4.21 mV |
+| CMFB phase margin | startup, tt, ss_cold, ff_hot | 82.1, 66.6, 98.2 degrees | 88.1, 76.8, 101.4 degrees |
+| non-overlap gap | phases, ss_cold and ff_cold | 607 and 245 ps | 620 and 250 ps |
 
-Two more benches of that configuration run through `signoff sim` at any corner. `matrix_offset` reads how far h1 settles above the common mode of g, with an integrator in place of the gm-cell and CMFB that holds the mean of g at vcm, and the phase driver power. `switch_charge` reads the step that one gate leaves on Cr as it opens from a stiff node, and the charge that its gates draw from the phase lines. With them and `switch_levels`, a balanced gate (pfet_01v8_lvt W = 30 L = 0.35 in every gate, nfet_01v8_lvt W = 50 at g) read a gain change of 0.0040 dB in matrix_step at ss_cold and an output common mode of -4.06 mV at tt and +5.98 mV at ff_hot in startup, all on the schematic rotor. It is not in the drawn core, and its figures are in doc/failures.rst (Balanced matrix gate).
+The matrix compresses large signals at ss_cold, because its pfet_01v8 is off at mid-rail there and the nfet_01v8_lvt turns off some 80 mV above it. The balanced gate meets the linearity target. Its output common mode at ss_cold, however, lies 8.16 mV from mid-rail, beyond the 8 mV that keeps the design's 2 mV of margin under the 10 mV row, so the item `matrix_linearity` stays open. The cause and the other attempts are in doc/failures.rst (Balanced matrix gate, Balanced gate drawn). No other whole-filter bench has run with the balanced gate unless named there.
 
-`make crossed` runs each block's shortest bench once at three crossings of the specification's ranges: fast transistors at 85 C and 1.62 V (ff_hot_low_supply), slow transistors at -40 C and 1.62 V with low-corner passives (ss_cold_low_passives), and fast transistors at 85 C and 1.98 V with high-corner passives (ff_hot_high_passives). The gm bench carries the bias and CMFB blocks, and the rotor bench carries the history block. It ran once on 2026-12-20, on the design of the CI run below, with the drawn rotor.
+Two more benches of that configuration run through `signoff sim` at any corner. `matrix_offset` reads how far h1 settles above the common mode of g, with an integrator in place of the gm-cell and CMFB that holds the mean of g at vcm, and the phase driver power. `switch_charge` reads the step that one gate leaves on Cr as it opens from a stiff node, and the charge that its gates draw from the phase lines.
+
+`make crossed` runs each block's shortest bench once at three crossings of the specification's ranges: fast transistors at 85 C and 1.62 V (ff_hot_low_supply), slow transistors at -40 C and 1.62 V with low-corner passives (ss_cold_low_passives), and fast transistors at 85 C and 1.98 V with high-corner passives (ff_hot_high_passives). The gm bench carries the bias and CMFB blocks, and the rotor bench carries the history block. It ran once on 2026-12-20, on the design of the CI run below, with the drawn rotor and its matrix devices.
 
 | bench | figure | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|
