@@ -115,7 +115,7 @@ The first working filter was read block by block, with its waveforms read at the
    * - R5
      - At ss_cold the matrix pfet_01v8 is off at mid-rail and the nfet_01v8_lvt goes off some 80 mV above it. A 150 mV differential step read 1.22 dB less gain and 13.0 % more bandwidth than a 20 mV step (``make linearity`` on the drawn rotor; 1.28 dB on the schematic rotor before).
      - serious
-     - Not closed. A pfet_01v8_lvt of W = 45 moved the output common mode to +30 mV at ff_hot with its channel charge. The drawn core now carries a balanced gate, pfet_01v8_lvt W = 30 L = 0.35 in every gate and nfet_01v8_lvt W = 50 at g, which reads a gain change of +0.0076 dB and +0.40 % (matrix_step, ss_cold, extracted rotor) against the target of 0.0087 dB. Its output common mode 2 us after enable reads -8.16 mV at ss_cold, -3.80 mV at tt and +4.21 mV at ff_hot (startup, extracted rotor), so ss_cold lies beyond the 8 mV that keeps the design's margin.
+     - Not closed. A pfet_01v8_lvt of W = 45 moved the output common mode to +30 mV at ff_hot with its channel charge. The drawn core now carries a balanced gate, pfet_01v8_lvt W = 30 L = 0.35 in every gate and nfet_01v8_lvt W = 50 at g, which reads a gain change of +0.0076 dB and +0.40 % (matrix_step, ss_cold, extracted rotor) against the target of 0.0087 dB. Its output common mode 2 us after enable reads -8.16 mV at ss_cold, -3.80 mV at tt and +4.21 mV at ff_hot (startup, extracted rotor), so ss_cold lies beyond the 8 mV that keeps the design's margin. 2 us after a standby exit it reads 14.86 mV at ss_cold (step, extracted rotor), and the row ``standby_cm_settling`` fails there with the core as drawn.
      - ``make linearity`` (switch resistance against level and the two-step-amplitude rotor bench at ss_cold) and ``startup``, recorded in the README. Open item ``matrix_linearity``.
    * - R6
      - The whole CI took 15,000 CPU-seconds with about half of the benches, and each whole-filter run repeats the start-up.

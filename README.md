@@ -34,7 +34,7 @@ After en rises, the ring starts on the second clock edge, and the start-up hold 
 Results
 -------
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 66645ba with an empty HOME on 2026-12-21 (the CI run), which ran `signoff run` on both configurations. The drawn core has since taken the balanced matrix gate, and only the benches named in the design runs outside CI have run with it. The whole-filter benches simulate the extracted rotor core on both sides, and every other analog block as its schematic with estimated wire loads, with the sequencer in d_cosim. The start-up bench also ran on six fixed-seed mismatch samples at tt, each stopped after the 2 us reading. The noise figure is an estimate from .noise of the transconductor with its bias and CMFB, plus the kT/C of the reset, the g-side switch opening and the four sharing events computed event by event, because ngspice has no periodic noise analysis.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 66645ba with an empty HOME on 2026-12-21 (the CI run), which ran `signoff run` on both configurations. The drawn core has since taken the balanced matrix gate, and only the benches named in the design runs outside CI have run with it. With it the step bench misses the row for the common mode after a standby exit at ss_cold (14.86 mV). The whole-filter benches simulate the extracted rotor core on both sides, and every other analog block as its schematic with estimated wire loads, with the sequencer in d_cosim. The start-up bench also ran on six fixed-seed mismatch samples at tt, each stopped after the 2 us reading. The noise figure is an estimate from .noise of the transconductor with its bias and CMFB, plus the kT/C of the reset, the g-side switch opening and the four sharing events computed event by event, because ngspice has no periodic noise analysis.
 
 | row | limit | tt | other corners | source | status |
 |---|---|---|---|---|---|
@@ -117,8 +117,14 @@ The drawn core carries the balanced gate: pfet_01v8_lvt W = 30 L = 0.35 in all 3
 | the same | startup, ff_hot | +5.34 mV | +4.21 mV |
 | CMFB phase margin | startup, tt, ss_cold, ff_hot | 82.1, 66.6, 98.2 degrees | 88.1, 76.8, 101.4 degrees |
 | non-overlap gap | phases, ss_cold and ff_cold | 607 and 245 ps | 620 and 250 ps |
+| 3 dB bandwidth | step, tt, ss_cold, ff_hot | 519.2, 508.4, 528.8 kHz | 529.2, 513.2, 539.4 kHz |
+| in-band gain | step, tt | 9.01 dB | 8.85 dB |
+| supply power | step, tt | 2.73 mW | 2.83 mW |
+| output common mode 2 us after a standby exit | step, tt | 1.11 mV | 4.99 mV |
+| the same | step, ss_cold | 9.79 mV | 14.86 mV |
+| the same | step, ff_hot | | 3.71 mV |
 
-The matrix compresses large signals at ss_cold, because its pfet_01v8 is off at mid-rail there and the nfet_01v8_lvt turns off some 80 mV above it. The balanced gate meets the linearity target. Its output common mode at ss_cold, however, lies 8.16 mV from mid-rail, beyond the 8 mV that keeps the design's 2 mV of margin under the 10 mV row, so the item `matrix_linearity` stays open. The cause and the other attempts are in doc/failures.rst (Balanced matrix gate, Balanced gate drawn). No other whole-filter bench has run with the balanced gate unless named there.
+The matrix compresses large signals at ss_cold, because its pfet_01v8 is off at mid-rail there and the nfet_01v8_lvt turns off some 80 mV above it. The balanced gate meets the linearity target. Its output common mode at ss_cold, however, lies 8.16 mV below mid-rail 2 us after enable, beyond the 8 mV that keeps the design's 2 mV of margin under the 10 mV row, and 14.86 mV below it 2 us after a standby exit. With the core as drawn the locked row standby_cm_settling therefore fails at ss_cold, and the item `matrix_linearity` stays open. The cause and the other attempts are in doc/failures.rst (Balanced matrix gate, Balanced gate drawn). No other whole-filter bench has run with the balanced gate unless named there.
 
 Two more benches of that configuration run through `signoff sim` at any corner. `matrix_offset` reads how far h1 settles above the common mode of g, with an integrator in place of the gm-cell and CMFB that holds the mean of g at vcm, and the phase driver power. `switch_charge` reads the step that one gate leaves on Cr as it opens from a stiff node, and the charge that its gates draw from the phase lines.
 
