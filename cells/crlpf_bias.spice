@@ -55,7 +55,7 @@ xparkt vtail en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xsink vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpdio pdio vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=2 mult=2 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ same l as the gm pmos
 xpdiosw vbp en pdio vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpark_p vbp en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpark_p vbp en_b ibias vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ standby rest on ibias, see vbn
 
 * vbpsrc: gate line of the vbn sources, one unit
 * A light copy of vbp, so that vbn does not wait for the loaded vbp line to
@@ -69,7 +69,12 @@ xpark_src vbpsrc en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xsrc srcd vbpsrc vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xsrcsw vbn en srcd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xndio vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=3.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ same l as the gm nmos
-xpark_n vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* In standby vbn and vbp rest on ibias, which stays biased, and the gm-cell
+* gates follow them through the closed bypass, so every coupling capacitor keeps
+* about its running charge. Parked at vss, the gates started a standby exit at
+* 0 V, the pmos half ran ahead of the nmos half for some 250 ns, g rose 0.4 V,
+* and the ota ended the hold far from its running point at ss_cold.
+xpark_n vbn en_b ibias vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * boost devices for vbp, eight units each
 * Each is one instance of several units (m and mult), so it costs one device to
@@ -83,10 +88,15 @@ xpark_n vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * line drew charge from it as its drain collapsed, and the loaded line took
 * microseconds to recover. The drain switches are narrow, because their channel
 * charge lands on the line too, and the gate switches carry no current.
+* In standby the nmos groups' gates rest on ibias instead of vdd. A sink group
+* parked at vdd held vbp near 0.15 V for the first 200 ns after a standby exit.
 xsinkb sinkb sinkbg vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xparktop parktop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkbrest sinkbg en_b ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndiobrest ndiobg en_b ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkbsw vbp lineboost sinkb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsinkbgsw sinkbg lineboost ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkbpark sinkbg boost_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, takes little during an overlap
+xsinkbpark sinkbg boost_late parktop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, takes little during an overlap
 xpdiob pdiob pdiobg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=8 mult=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xpdiobsw vbp lineboost pdiob vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpdiobgsw pdiobg lineboost vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -100,7 +110,7 @@ xsrcbpark srcbg boost_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as
 xndiob ndiob ndiobg vss vss sky130_fd_pr__nfet_01v8 w=30 l=3.5 m=9 mult=9 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xndiobsw vbn lineboost ndiob vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xndiobgsw ndiobg lineboost vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xndiobpark ndiobg boost_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndiobpark ndiobg boost_late parktop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * vcm divider, 1.25k thevenin
 * The reset charge of both rotors flows into vcm. Through 5k it held vcm about 6 mV
