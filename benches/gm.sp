@@ -24,7 +24,7 @@ rsrcn sign inn 100
 
 xbias vdd 0 ibias en hold vbn vbp vtail vcm vcmref crlpf_bias
 xgm vdd 0 en inp inn gp gn vbn vbp vcmfb hold hold_b crlpf_gm
-xcmfb vdd 0 gp gn vcmref vtail vcmfb crlpf_cmfb
+xcmfb vdd 0 gp gn gp gn vcmref vtail vcmfb crlpf_cmfb
 
 * rotating-capacitor fixture, reset to vcm every phase
 vmeasp gp gpl dc 0

@@ -18,7 +18,7 @@ rsrcn sign inn 100 noisy=0
 
 xbias vdd 0 ibias en hold vbn vbp vtail vcm vcmref crlpf_bias
 xgm vdd 0 en inp inn gp gn vbn vbp vcmfb hold hold_b crlpf_gm
-xcmfb vdd 0 gp gn vcmref vtail vcmfb crlpf_cmfb
+xcmfb vdd 0 gp gn gp gn vcmref vtail vcmfb crlpf_cmfb
 
 * rotating-capacitor fixture without its own noise
 vmeasp gp gpl dc 0

@@ -11,7 +11,7 @@ xphases vdd vss q0 q1 q2 q3 q4 q5 hq ph0 ph1 ph2 ph3 ph4 ph5 ph0_b ph1_b ph2_b p
 + hold hold_b crlpf_phases
 xbias vdd vss ibias en hold vbn vbp vtail vcm vcmref crlpf_bias
 xgm vdd vss en inp inn gp gn vbn vbp vcmfb_x hold hold_b crlpf_gm
-xcmfb vdd vss gp gn vcmref vtail vcmfb_y crlpf_cmfb
+xcmfb vdd vss gp gn h1p h1n vcmref vtail vcmfb_y crlpf_cmfb
 xcore vdd vss gp gn vcm h1p h2p h3p outp h1n h2n h3n outn
 + ph0 ph1 ph2 ph3 ph4 ph5 ph0_b ph1_b ph2_b ph3_b ph4_b ph5_b hold hold_b crlpf_core
 .ends crlpf_opened

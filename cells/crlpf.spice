@@ -8,7 +8,7 @@ xphases vdd vss q0 q1 q2 q3 q4 q5 hq ph0 ph1 ph2 ph3 ph4 ph5 ph0_b ph1_b ph2_b p
 * bias and transconductor
 xbias vdd vss ibias en hold vbn vbp vtail vcm vcmref crlpf_bias
 xgm vdd vss en inp inn gp gn vbn vbp vcmfb hold hold_b crlpf_gm
-xcmfb vdd vss gp gn vcmref vtail vcmfb crlpf_cmfb
+xcmfb vdd vss gp gn h1p h1n vcmref vtail vcmfb crlpf_cmfb
 
 * filter core
 xcore vdd vss gp gn vcm h1p h2p h3p outp h1n h2n h3n outn

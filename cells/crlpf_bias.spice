@@ -135,12 +135,11 @@ xcvcm8 vcm vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * vcmref divider, no signal current
 * 705 um2 per resistor for matching
 xrefswp reftop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
-* The output settles about 7 mV above the common mode of g at tt and 12 mV at
-* ff_hot, because every matrix switch leaves about 13 mV of net negative charge
-* on cr as it opens. Each cr then reaches g below it, the ramp on g ends above
-* its mean, and the hops from g to h4 add a little more. vcmref is set 0.4 %
-* below vdd/2 to centre the output.
-xrreft reftop vcmref vss sky130_fd_pr__res_high_po w=1.41 l=508
+* The matrix switches leave the histories above g at tt and ff_hot, and the
+* cmfb senses g and h1 together, so the output still settles a few mV above
+* vcmref there. vcmref is set 0.2 % below vdd/2 to centre the output between
+* ss_cold and ff_hot.
+xrreft reftop vcmref vss sky130_fd_pr__res_high_po w=1.41 l=504
 xrrefb vcmref refbot vss sky130_fd_pr__res_high_po w=1.41 l=500
 xrefswn refbot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -1,8 +1,14 @@
-.subckt crlpf_cmfb vdd vss gp gn vcmref vtail vcmfb
+.subckt crlpf_cmfb vdd vss gp gn h1p h1n vcmref vtail vcmfb
 
-* output mean
+* mean of g and of h1, equal weights
+* The matrix switches leave charge on each cr, so the histories settle apart
+* from g, by -0.1 mV at ss_cold to +12 mV at ff_hot with the balanced gate, and
+* nearly all of it between g and h1. Sensing h1 as well halves that spread. Its
+* path has one pole of the filter, near 1.15 MHz, inside the loop.
 xrsensep gp sense vss sky130_fd_pr__res_high_po w=0.35 l=205
 xrsensen gn sense vss sky130_fd_pr__res_high_po w=0.35 l=205
+xrhistp h1p sense vss sky130_fd_pr__res_high_po w=0.35 l=205
+xrhistn h1n sense vss sky130_fd_pr__res_high_po w=0.35 l=205
 
 * input pair, 80 um2 each for offset
 xm1 mirror sense tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
