@@ -128,15 +128,16 @@ Balanced gate drawn, output common mode at ss_cold (ss_cold, tt, ff_hot)
    CH/Cr spread, six mismatch samples      rotor_cr, tt                 0.093 to 0.154 %        0.065 to 0.155 %
    3 dB bandwidth                          step, tt, ss_cold            519.2, 508.4 kHz        529.2, 513.2 kHz
    the same                                step, ff_hot                 528.8 kHz               539.4 kHz
-   the same                                step, ss_hot                                         521.6 kHz
+   the same                                step, ss_hot, ff_cold                                521.6, 532.3 kHz
    supply power                            step, tt                     2.73 mW                 2.83 mW
    common mode 2 us after a standby exit   step, tt                     1.11 mV                 4.99 mV
    the same                                step, ss_cold                9.79 mV                 14.86 mV
    the same                                step, ss_hot                                         8.03 mV
+   the same                                step, ff_cold                0.21 mV                 3.80 mV
    the same                                step, ff_hot                                         3.71 mV
    ======================================  ===========================  ======================  ======================
 
-   The linearity target of 0.0087 dB is met. The output common mode at ss_cold, however, lies 8.16 mV below mid-rail, beyond the 8 mV that keeps the design's 2 mV of margin under the 10 mV row, so the attempt does not close ``matrix_linearity``. The cause is the offset of the output over g, which spans 11 mV across the corners. Read from the startup runs' raw files over one rotation 2 us after enable, the output sits 1.5 mV below the common mode of g at ss_cold (g at -6.7 mV) and 9.5 mV above it at ff_hot (g at -5.3 mV), and vcmref, set 0.4 % low for the matrix offset of about +4.5 mV, centres neither corner. At ss_cold the wider NMOS at g takes back more charge than the lvt PMOS leaves there, as matrix_offset had shown on the schematic rotor (1.0 against 7.3 mV). After a standby exit the same offset adds to the slow recovery of g described under Common mode after a standby exit at ss_cold: at ss_cold g sits 19.7 mV below mid-rail 1.3 us after the exit and 11.1 mV below it 2 us after, while the output reads -14.86 mV, so the locked row standby_cm_settling (10 mV) fails at ss_cold with the core as drawn. The switch capacitance of the gate raised the effective Cr by 5.2 % at tt, and CH was not changed for it, so the bandwidth rose by 5 to 11 kHz and reads 539.4 kHz at ff_hot against the 550 kHz limit. The in-band gain fell from 9.01 to 8.85 dB at tt and from 7.94 to 7.75 dB at ss_hot, and reads 7.81 dB at ss_cold. At ss_hot the common mode after a standby exit reads 8.03 mV, within its row but also beyond the design's 8 mV.
+   The linearity target of 0.0087 dB is met. The output common mode at ss_cold, however, lies 8.16 mV below mid-rail, beyond the 8 mV that keeps the design's 2 mV of margin under the 10 mV row, so the attempt does not close ``matrix_linearity``. The cause is the offset of the output over g, which spans 11 mV across the corners. Read from the startup runs' raw files over one rotation 2 us after enable, the output sits 1.5 mV below the common mode of g at ss_cold (g at -6.7 mV) and 9.5 mV above it at ff_hot (g at -5.3 mV), and vcmref, set 0.4 % low for the matrix offset of about +4.5 mV, centres neither corner. At ss_cold the wider NMOS at g takes back more charge than the lvt PMOS leaves there, as matrix_offset had shown on the schematic rotor (1.0 against 7.3 mV). After a standby exit the same offset adds to the slow recovery of g described under Common mode after a standby exit at ss_cold: at ss_cold g sits 19.7 mV below mid-rail 1.3 us after the exit and 11.1 mV below it 2 us after, while the output reads -14.86 mV, so the locked row standby_cm_settling (10 mV) fails at ss_cold with the core as drawn. The switch capacitance of the gate raised the effective Cr by 5.2 % at tt, and CH was not changed for it, so the bandwidth rose by 5 to 11 kHz and reads 539.4 kHz at ff_hot against the 550 kHz limit. The in-band gain fell from 9.01 to 8.85 dB at tt from 7.94 to 7.75 dB at ss_hot and from 10.12 to 10.02 dB at ff_cold, and reads 7.81 dB at ss_cold. At ss_hot the common mode after a standby exit reads 8.03 mV, within its row but also beyond the design's 8 mV.
 
 Lower signal common mode (ss_cold)
    With the matrix devices, a gate reads 356 Ohm at 0.80 V, 533 Ohm at 0.82 V and 846 Ohm at 0.84 V at ss_cold (switch_levels), and the histories swing about 0.2 V either side of vcm for a 150 mV step (matrix_step). vcm at 0.375 vdd (0.61 V at ss_cold) would keep the histories below 0.82 V. The gm bench at ss_cold, with the vcm, start-up, keeper and vcmref dividers scaled to 0.375 vdd for that run, put 14 mV across the OTA tail against its 96 mV saturation voltage, so the tail current fell from 66.9 to 17.4 uA and the gm of the input pair from 0.334 to 0.147 mS. At mid-rail the tail already sits at its edge (95 mV across). matrix_step at ss_cold with vcm at 0.375 vdd still read a gain change of 0.0161 dB and +0.18 %, because g ramps to 0.95 V, where the gate at g no longer conducts. The common mode stays at mid-rail. Lowering it would take an OTA with a PMOS input pair and a start-up post that reads the output against the lowered level, and it would still leave the gate at g short of the target.

@@ -118,12 +118,13 @@ The drawn core carries the balanced gate: pfet_01v8_lvt W = 30 L = 0.35 in all 3
 | CMFB phase margin | startup, tt, ss_cold, ff_hot | 82.1, 66.6, 98.2 degrees | 88.1, 76.8, 101.4 degrees |
 | non-overlap gap | phases, ss_cold and ff_cold | 607 and 245 ps | 620 and 250 ps |
 | 3 dB bandwidth | step, tt, ss_cold, ff_hot | 519.2, 508.4, 528.8 kHz | 529.2, 513.2, 539.4 kHz |
-| the same | step, ss_hot | | 521.6 kHz |
-| in-band gain | step, tt, ss_hot | 9.01, 7.94 dB | 8.85, 7.75 dB |
+| the same | step, ss_hot, ff_cold | | 521.6, 532.3 kHz |
+| in-band gain | step, tt, ss_hot, ff_cold | 9.01, 7.94, 10.12 dB | 8.85, 7.75, 10.02 dB |
 | supply power | step, tt | 2.73 mW | 2.83 mW |
 | output common mode 2 us after a standby exit | step, tt | 1.11 mV | 4.99 mV |
 | the same | step, ss_cold | 9.79 mV | 14.86 mV |
 | the same | step, ss_hot | | 8.03 mV |
+| the same | step, ff_cold | 0.21 mV | 3.80 mV |
 | the same | step, ff_hot | | 3.71 mV |
 
 The matrix compresses large signals at ss_cold, because its pfet_01v8 is off at mid-rail there and the nfet_01v8_lvt turns off some 80 mV above it. The balanced gate meets the linearity target. Its output common mode at ss_cold, however, lies 8.16 mV below mid-rail 2 us after enable, beyond the 8 mV that keeps the design's 2 mV of margin under the 10 mV row, and 14.86 mV below it 2 us after a standby exit. With the core as drawn the locked row standby_cm_settling therefore fails at ss_cold, and the item `matrix_linearity` stays open. The cause and the other attempts are in doc/failures.rst (Balanced matrix gate, Balanced gate drawn). No other whole-filter bench has run with the balanced gate unless named there.
