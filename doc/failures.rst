@@ -69,7 +69,7 @@ Common mode after a standby exit at ss_cold (ss_cold)
 Standby exit from gates at vss (ss_cold)
    A step run at ss_cold with the nodes of the common-mode loop saved (a copy of the step deck, extracted rotor, design of the CI run of 2026-12-21) compared the standby exit with the cold start. vbn and vbp were parked at vss in standby, and hold is high in standby, so the closed RB bypass took every gm-cell gate to vss too. Each coupling capacitor then held the whole input common mode, 0.84 V against 0.11 V (NMOS) and 0.48 V (PMOS) when running. A cold start never reaches that state, because the input common-mode ramp lifts the lines and gates through Cc to about 0.46 V before en rises. The weak parks had also pulled the gates of the NMOS boost groups to vdd during standby, so when the next boost started, the sink group held vbp at 0.11 to 0.15 V for about 200 ns while vbn was still rising from 0 V. The PMOS half of the gm-cell ran far ahead of the NMOS half, and the common mode of g stood more than 100 mV above mid-rail for 300 ns (0.49 V at most). The OTA sat at its upper limit for 455 ns and took its compensation node to 1.28 V against about 0.80 V when running. That node still read 1.20 V when hold fell, against 0.92 V after the cold start, and walked back over more than a microsecond, because the trim PMOS barely conducts in that range. The common mode of g was 21.5 mV below mid-rail when hold fell, against 13.6 mV after the cold start.
 
-   vbn and vbp now rest on ibias in standby (0.59 V at ss_cold with the lines on it), which stays biased, and the gm-cell gates follow them. The gates of the two NMOS boost groups rest on ibias as well, and their parking devices to vdd are cut off while en is low. At ss_cold the common mode of g now stays more than 100 mV above mid-rail for 45 ns after the exit, and the compensation node reads 0.81 V when hold falls. The cold start changes too, because the parks now hold the lines near 0.75 V during the supply ramp. Figures of the step bench (extracted rotor), before from the CI run of 2026-12-21 and after from ``signoff sim`` runs of 2026-12-21 (at ss_cold the copy of the step deck with more nodes saved, the same circuit):
+   vbn and vbp now rest on ibias in standby (0.59 V at ss_cold with the lines on it), which stays biased, and the gm-cell gates follow them. The gates of the two NMOS boost groups rest on ibias as well, and their parking devices to vdd are cut off while en is low. At ss_cold the common mode of g now stays more than 100 mV above mid-rail for 45 ns after the exit instead of 300 ns, and the compensation node reads 0.81 V when hold falls. The cold start changes too, because the parks now hold the lines near 0.75 V during the supply ramp. Figures of the step bench (extracted rotor), before from the CI run of 2026-12-21 and after from ``signoff sim`` runs of 2026-12-21 (at ss_cold the copy of the step deck with more nodes saved, the same circuit):
 
    =========================  =================  ================  =================
    figure                     ss_cold            tt                ss_hot
@@ -82,10 +82,10 @@ Standby exit from gates at vss (ss_cold)
    power_mw                   2.044 to 2.044     2.730 to 2.730    2.216 to 2.217
    =========================  =================  ================  =================
 
-   The cold-start gain at tt rose by 0.039 dB with the gm-cell gates within 0.02 mV of their earlier values 1 us after hold falls, so gain_match_db at tt moved from 0.0074 to 0.0140 dB, against its 0.05 dB row. The startup bench at ss_cold read cm_offset_mv -4.27 against -4.68, the gate error 0.133 against 0.188 mV and a phase margin of 65.9 against 66.6 degrees (crossover 3.97 against 3.94 MHz).
+   The cold-start gain at tt rose by 0.039 dB with the gm-cell gates within 0.02 mV of their earlier values 1 us after hold falls, so gain_match_db at tt moved from 0.0074 to 0.0140 dB, against its 0.05 dB row. The startup bench at ss_cold read cm_offset_mv -4.27 against -4.68, the gate error 0.133 against 0.188 mV and a phase margin of 65.9 against 66.6 degrees (crossover 3.97 against 3.94 MHz). At tt it read +0.41 against -0.13 mV, 0.089 against 0.095 mV and 82.3 against 82.1 degrees. At ff_hot the output common mode peaks near the 2 us reading after either start (about +5.7 mV, against +4.7 mV from 3 us on in the step bench), and the standby exit now reaches that peak as the cold start does, so the step bench read 5.71 against 4.86 mV after standby and the startup bench 5.74 against 5.34 mV, with the phase margin at 98.1 against 98.2 degrees. The other ff_hot step figures moved by at most 0.01 mV (gate error 0.183 against 0.192 mV) and 0.0002 dB. At ff_cold the step bench read standby_cm_error_mv 0.78 against 0.21, gain_match_db 0.024 against 0.008 (a row judged at tt alone) and standby_gate_error_mv 0.089 against 0.104, with gain, bandwidth and power within 0.004 dB, 0.02 kHz and 0.001 mW. The change leaves the cost alone: the step at ff_cold took 705,193 Newton iterations over 114,805 time points, against 705,639 over 114,891 in the CI run.
 
 Standby exit, attempt not taken: RB bypass open in standby (ss_cold)
-   With the boost gates resting on ibias as above but vbn and vbp still parked at vss, the RB bypass was opened whenever en is low (a NAND of hold and en in crlpf_gm), so the gates kept their charge through RB Cc in standby. The step bench at ss_cold (copy of the deck with more nodes saved, extracted rotor) read standby_cm_error_mv 3.22, gain_match_db 0.0152 and standby_gate_error_mv 0.197. The gates decay toward vss with the 120 us time constant of RB Cc, so after a long standby the exit would start from the old state again. Parking the lines on ibias holds the gates near their running value for any length of standby, and it was taken instead.
+   With the boost gates resting on ibias as above but vbn and vbp still parked at vss, the RB bypass was opened whenever en is low (a NAND of hold and en in crlpf_gm), so the gates kept their charge through RB Cc in standby. The step bench at ss_cold (copy of the deck with more nodes saved, extracted rotor) read standby_cm_error_mv 3.22, gain_match_db 0.0152 and standby_gate_error_mv 0.197. The gates decay toward vss through RB Cc, with a time constant of over 100 us, so after a long standby the exit would start from the old state again. Parking the lines on ibias holds the gates near their running value for any length of standby, and it was taken instead.
 
 Rotor, history and phase drivers
 --------------------------------

@@ -60,7 +60,7 @@ The project adds rows for the start-up sequence, the phase drivers and matching.
 | gate error when hold falls, cold start | at most 1 mV | 0.09 mV | 0.17 (ff_cold) to 0.28 mV (ss_hot) | met |
 | the same, mismatch at tt | at most 1 mV | | 0.08 to 0.38 mV over six samples | met |
 | gate error when hold falls, after standby | at most 1 mV | 0.10 mV | 0.10 (ff_cold) to 0.36 mV (ss_cold) | met |
-| output common mode 2 us after a standby exit | at most 10 mV | 1.11 mV | 0.21 (ff_cold) to 9.79 mV (ss_cold) | met, with 0.2 mV to spare at ss_cold |
+| output common mode 2 us after a standby exit | at most 10 mV | 1.11 mV | 0.21 (ff_cold) to 9.79 mV (ss_cold) | met, with 0.2 mV to spare at ss_cold, 2.50 mV there since the standby change below |
 | step gain after standby against a cold start | at most 0.05 dB at tt | 0.007 dB | | met |
 | phase overlap at the switch gates | at most 0 ps | 0.0 ps | 0.0 ps at every corner | met |
 | non-overlap gap, design budget | 100 to 300 ps | 357 ps | 245 (ff_cold) to 607 ps (ss_cold) | missed above 300 ps, open |
@@ -70,7 +70,23 @@ The project adds rows for the start-up sequence, the phase drivers and matching.
 | gm-cell gate error when hold falls, gm bench, mismatch | at most 1 mV | | 0.07 to 0.25 mV over six samples | met |
 | spread of CH/Cr over one side, mismatch | at most 0.5 % | | 0.093 to 0.154 % over six samples | met |
 
-The bias boost groups stop about 525 ns after en rises at tt, before hold falls, so that the gm-cell gates follow vbn and vbp to their running value and keep it when hold falls (see the design failures, "Gate error under mismatch"). That closed the gate error under mismatch, at 0.08 mW more supply power, but the common mode 2 us after a standby exit rose at ss_cold from 6.95 mV in the previous CI run to 9.79 mV, which leaves less than the 2 mV of margin that the design aims for. A diagnostic pair of step runs at ss_cold puts the cause in the common-mode loop's recovery after standby rather than in the bias lines (see the design failures, "Common mode after a standby exit at ss_cold"), and it is the next item to mend.
+The bias boost groups stop about 525 ns after en rises at tt, before hold falls, so that the gm-cell gates follow vbn and vbp to their running value and keep it when hold falls (see the design failures, "Gate error under mismatch"). That closed the gate error under mismatch, at 0.08 mW more supply power, but the common mode 2 us after a standby exit rose at ss_cold from 6.95 mV in the previous CI run to 9.79 mV in the CI run, which left less than the 2 mV of margin that the design aims for.
+
+Standby then parked vbn and vbp at vss, and the closed RB bypass took every gm-cell gate there too, while the gates of the NMOS boost groups were parked at vdd. On the next exit the PMOS half of the gm-cell ran far ahead of the NMOS half, g stood well above mid-rail for 300 ns, and the CMFB amplifier sat at its limit and ended the hold away from its running point. In standby vbn, vbp and those boost gates now rest on ibias, which stays biased (see the design failures, "Standby exit from gates at vss"). The table compares the CI run with runs of the step and startup benches through `signoff sim` on 2026-12-21, extracted rotor, on the changed bias. The cold start changes a little too, because the lines now sit near 0.75 V when en rises.
+
+| figure | bench | ss_cold, CI run | ss_cold, changed | tt, CI run | tt, changed | ss_hot, CI run | ss_hot, changed |
+|---|---|---|---|---|---|---|---|
+| output common mode 2 us after a standby exit | step | 9.79 mV | 2.50 mV | 1.11 mV | 0.83 mV | 4.43 mV | 0.43 mV |
+| step gain after standby against a cold start | step | 0.184 dB | 0.030 dB | 0.0074 dB | 0.0140 dB | 0.027 dB | 0.0096 dB |
+| gate error when hold falls, after standby | step | 0.36 mV | 0.17 mV | 0.10 mV | 0.10 mV | 0.31 mV | 0.29 mV |
+| in-band gain | step | 8.154 dB | 8.168 dB | 9.007 dB | 9.046 dB | 7.943 dB | 7.946 dB |
+| 3 dB bandwidth | step | 508.4 kHz | 508.2 kHz | 519.2 kHz | 518.9 kHz | 510.4 kHz | 510.4 kHz |
+| supply power | step | 2.04 mW | 2.04 mW | 2.73 mW | 2.73 mW | 2.22 mW | 2.22 mW |
+| output common mode 2 us after enable | startup | -4.68 mV | -4.27 mV | -0.13 mV | +0.41 mV | | |
+| gate error when hold falls, cold start | startup | 0.19 mV | 0.13 mV | 0.09 mV | 0.09 mV | | |
+| CMFB phase margin | startup | 66.6 deg | 65.9 deg | 82.1 deg | 82.3 deg | | |
+
+The ss_cold step figures come from a copy of the step deck that saves more nodes, on the same circuit. At ff_cold the step bench read 0.78 mV after standby against 0.21 mV in the CI run, and a gain match of 0.024 against 0.008 dB, a row judged at tt alone. At ff_hot it read 5.71 against 4.86 mV, and the startup bench 5.74 against 5.34 mV with a phase margin of 98.1 against 98.2 degrees, because the standby exit and the cold start now both reach the peak of the ff_hot common mode near 2 us (+4.7 mV from 3 us on). Gain, bandwidth and power moved by at most 0.004 dB, 0.02 kHz and 0.001 mW at both ff corners. Every corner now reads 5.71 mV or less 2 us after a standby exit, against the 8 mV that leaves the design its 2 mV of margin.
 
 Supply power is 2.73 mW at tt from the transistors, with the sequencer in d_cosim. The sequencer adds about 0.25 mW by estimate, not simulated: 18 flip-flops at 0.041 pJ of clock energy each (sky130_fd_sc_hd__dfrtp_1 at tt, from the kit's Liberty) at 200 MHz is 0.15 mW, and the clock pins with an estimated 100 fF of clock wiring add about 0.1 mW.
 
@@ -167,7 +183,7 @@ The CI run (`.ci/run` on a fresh clone of commit 66645ba with an empty HOME, 202
 | startup | 6 samples at tt | 2.15 us | 2,526 |
 | reject (tt, tone and null, 3.61 us each), faults, block benches, noise, logic, pytest, installs and the rotor configuration | | | 2,369, the remainder |
 
-The mismatch samples of the start-up bench now stop after the 2 us reading, because the loop-gain rows are judged at the corners alone, which saved some 14 us of simulated time. The step bench still simulates the 2 us start-up at each corner again, because the locked rows read the step and the start-up from two benches. The longest single run is the step at ff_cold. At ff_cold every time point needs about 6.1 Newton iterations against 3.7 at tt, from the supply ramp on, while the phases bench (drivers, rotors and histories alone) needs 2.8 against 2.6, so the extra iterations lie in the bias, transconductor and CMFB at -40 C (runs of the first 0.25, 0.5, 0.8 and 1.2 us of the step deck at tt and ff_cold, 2026-12-21). The phase driver, with 308 of the filter's some 500 transistors, is the largest block, and a leaner driver that switches both lines of a phase together is the next saving.
+The mismatch samples of the start-up bench now stop after the 2 us reading, because the loop-gain rows are judged at the corners alone, which saved some 14 us of simulated time. The step bench still simulates the 2 us start-up at each corner again, because the locked rows read the step and the start-up from two benches. The longest single run is the step at ff_cold. At ff_cold every time point needs about 6.1 Newton iterations against 3.7 at tt, from the supply ramp on, while the phases bench (drivers, rotors and histories alone) needs 2.8 against 2.6, so the extra iterations lie in the bias, transconductor and CMFB at -40 C (runs of the first 0.25, 0.5, 0.8 and 1.2 us of the step deck at tt and ff_cold, 2026-12-21). The bias, transconductor and CMFB alone, with a 1.4 kOhm and 1.7 pF load to vcm on each output in place of the rotors, took 2.04 iterations per time point at both corners (a scratch deck at fixed 20 ps steps over the first 0.6 us, 2026-12-21), so the extra iterations appear only with the rotors and histories attached. The standby parking change leaves the count alone (705,193 iterations over 114,805 time points in the step at ff_cold, against 705,639 over 114,891 in the CI run). The phase driver, with 308 of the filter's some 500 transistors, is the largest block, and a leaner driver that switches both lines of a phase together is the next saving.
 
 Tools
 -----
