@@ -82,7 +82,7 @@ Standby exit from gates at vss (ss_cold)
    power_mw                   2.044 to 2.044     2.730 to 2.730    2.216 to 2.217
    =========================  =================  ================  =================
 
-   The cold-start gain at tt rose by 0.039 dB with the gm-cell gates within 0.02 mV of their earlier values 1 us after hold falls, so gain_match_db at tt moved from 0.0074 to 0.0140 dB, against its 0.05 dB row. The startup bench at ss_cold read cm_offset_mv -4.27 against -4.68, the gate error 0.133 against 0.188 mV and a phase margin of 65.9 against 66.6 degrees (crossover 3.97 against 3.94 MHz). At tt it read +0.41 against -0.13 mV, 0.089 against 0.095 mV and 82.3 against 82.1 degrees. At ff_hot the output common mode peaks near the 2 us reading after either start (about +5.7 mV, against +4.7 mV from 3 us on in the step bench), and the standby exit now reaches that peak as the cold start does, so the step bench read 5.71 against 4.86 mV after standby and the startup bench 5.74 against 5.34 mV, with the phase margin at 98.1 against 98.2 degrees. The other ff_hot step figures moved by at most 0.01 mV (gate error 0.183 against 0.192 mV) and 0.0002 dB. At ff_cold the step bench read standby_cm_error_mv 0.78 against 0.21, gain_match_db 0.024 against 0.008 (a row judged at tt alone) and standby_gate_error_mv 0.089 against 0.104, with gain, bandwidth and power within 0.004 dB, 0.02 kHz and 0.001 mW. The change leaves the cost alone: the step at ff_cold took 705,193 Newton iterations over 114,805 time points, against 705,639 over 114,891 in the CI run.
+   The cold-start gain at tt rose by 0.039 dB with the gm-cell gates within 0.02 mV of their earlier values 1 us after hold falls, so gain_match_db at tt moved from 0.0074 to 0.0140 dB, against its 0.05 dB row. The startup bench at ss_cold read cm_offset_mv -4.27 against -4.68, the gate error 0.133 against 0.188 mV and a phase margin of 65.9 against 66.6 degrees (crossover 3.97 against 3.94 MHz). At tt it read +0.41 against -0.13 mV, 0.089 against 0.095 mV and 82.3 against 82.1 degrees. At ss_hot it read -1.28 against -1.76 mV, 0.274 against 0.284 mV and 85.1 against 84.8 degrees. At ff_hot the output common mode peaks near the 2 us reading after either start (about +5.7 mV, against +4.7 mV from 3 us on in the step bench), and the standby exit now reaches that peak as the cold start does, so the step bench read 5.71 against 4.86 mV after standby and the startup bench 5.74 against 5.34 mV, with the phase margin at 98.1 against 98.2 degrees. The other ff_hot step figures moved by at most 0.01 mV (gate error 0.183 against 0.192 mV) and 0.0002 dB. At ff_cold the step bench read standby_cm_error_mv 0.78 against 0.21, gain_match_db 0.024 against 0.008 (a row judged at tt alone) and standby_gate_error_mv 0.089 against 0.104, with gain, bandwidth and power within 0.004 dB, 0.02 kHz and 0.001 mW. The change leaves the cost alone: the step at ff_cold took 705,193 Newton iterations over 114,805 time points, against 705,639 over 114,891 in the CI run.
 
 Standby exit, attempt not taken: RB bypass open in standby (ss_cold)
    With the boost gates resting on ibias as above but vbn and vbp still parked at vss, the RB bypass was opened whenever en is low (a NAND of hold and en in crlpf_gm), so the gates kept their charge through RB Cc in standby. The step bench at ss_cold (copy of the deck with more nodes saved, extracted rotor) read standby_cm_error_mv 3.22, gain_match_db 0.0152 and standby_gate_error_mv 0.197. The gates decay toward vss through RB Cc, with a time constant of over 100 us, so after a long standby the exit would start from the old state again. Parking the lines on ibias holds the gates near their running value for any length of standby, and it was taken instead.

@@ -82,9 +82,9 @@ Standby then parked vbn and vbp at vss, and the closed RB bypass took every gm-c
 | in-band gain | step | 8.154 dB | 8.168 dB | 9.007 dB | 9.046 dB | 7.943 dB | 7.946 dB |
 | 3 dB bandwidth | step | 508.4 kHz | 508.2 kHz | 519.2 kHz | 518.9 kHz | 510.4 kHz | 510.4 kHz |
 | supply power | step | 2.04 mW | 2.04 mW | 2.73 mW | 2.73 mW | 2.22 mW | 2.22 mW |
-| output common mode 2 us after enable | startup | -4.68 mV | -4.27 mV | -0.13 mV | +0.41 mV | | |
-| gate error when hold falls, cold start | startup | 0.19 mV | 0.13 mV | 0.09 mV | 0.09 mV | | |
-| CMFB phase margin | startup | 66.6 deg | 65.9 deg | 82.1 deg | 82.3 deg | | |
+| output common mode 2 us after enable | startup | -4.68 mV | -4.27 mV | -0.13 mV | +0.41 mV | -1.76 mV | -1.28 mV |
+| gate error when hold falls, cold start | startup | 0.19 mV | 0.13 mV | 0.09 mV | 0.09 mV | 0.28 mV | 0.27 mV |
+| CMFB phase margin | startup | 66.6 deg | 65.9 deg | 82.1 deg | 82.3 deg | 84.8 deg | 85.1 deg |
 
 The ss_cold step figures come from a copy of the step deck that saves more nodes, on the same circuit. At ff_cold the step bench read 0.78 mV after standby against 0.21 mV in the CI run, and a gain match of 0.024 against 0.008 dB, a row judged at tt alone. At ff_hot it read 5.71 against 4.86 mV, and the startup bench 5.74 against 5.34 mV with a phase margin of 98.1 against 98.2 degrees, because the standby exit and the cold start now both reach the peak of the ff_hot common mode near 2 us (+4.7 mV from 3 us on). Gain, bandwidth and power moved by at most 0.004 dB, 0.02 kHz and 0.001 mW at both ff corners. Every corner now reads 5.71 mV or less 2 us after a standby exit, against the 8 mV that leaves the design its 2 mV of margin.
 
