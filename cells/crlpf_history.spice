@@ -1,10 +1,10 @@
 .subckt crlpf_history vdd vss h1 h2 h3 h4 vcm hold hold_b
 
 * history capacitors, same unit as cr
-xch1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=135 m=135  $ ch/cr = 26.3 extracted at tt, centres the bandwidth between ss_cold and ff_hot
-xch2 h2 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=135 m=135
-xch3 h3 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=135 m=135
-xch4 h4 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=135 m=135
+xch1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=142 m=142  $ ch/cr = 26.3 with the balanced gate extracted at tt, centres the bandwidth between ss_cold and ff_hot
+xch2 h2 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=142 m=142
+xch3 h3 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=142 m=142
+xch4 h4 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 mf=142 m=142
 
 * keeper release, about 300 ns after hold falls
 * The keepers hold h1 to h4 until the common mode of g has recovered from the
