@@ -1,4 +1,4 @@
-"""Gap, overlap, order and power of the phase drivers from the phases deck."""
+"""Gap, overlap, order, edge skews and power of the phase drivers from the phases deck."""
 
 import os
 import sys
@@ -37,6 +37,9 @@ def main():
     print(f"transitions = {figures['transitions']}")
     print(f"fired_in_order = {figures['fired_in_order']}")
     print(f"driver_power_mw = {figures['driver_power_mw']:.4f}")
+    for name in ("pair_skew_off_ps", "pair_skew_on_ps", "pair_skew_mid_off_ps", "pair_skew_mid_on_ps"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.1f}")
 
 
 try:

@@ -77,6 +77,44 @@ def test_p_side_ignored_when_it_cannot_conduct():
     assert values["gap_min_ps"] == pytest.approx(250.0, abs=1e-4)
 
 
+# with 100 ps ramps, mid-rail lies 27.8 ps from the n level and 38.9 ps from the p level
+MID_SKEW = 100.0 * (VDD - LEVEL_N - LEVEL_P) / VDD
+
+
+def test_edge_skews_of_aligned_lines():
+    values = measure()
+    assert values["pair_skew_off_ps"] == pytest.approx(0.0, abs=1e-4)
+    assert values["pair_skew_on_ps"] == pytest.approx(0.0, abs=1e-4)
+    assert values["pair_skew_mid_off_ps"] == pytest.approx(MID_SKEW, abs=1e-4)
+    assert values["pair_skew_mid_on_ps"] == pytest.approx(-MID_SKEW, abs=1e-4)
+
+
+def test_p_line_that_opens_late_reads_a_positive_skew():
+    values = measure(p_extra={i: (0.0, 60e-12) for i in range(len(ORDER))})
+    assert values["pair_skew_off_ps"] == pytest.approx(60.0, abs=1e-4)
+    assert values["pair_skew_on_ps"] == pytest.approx(0.0, abs=1e-4)
+    assert values["pair_skew_mid_off_ps"] == pytest.approx(MID_SKEW + 60.0, abs=1e-4)
+
+
+def test_p_line_that_closes_early_reads_a_negative_skew():
+    values = measure(p_extra={i: (40e-12, 0.0) for i in range(len(ORDER))})
+    assert values["pair_skew_on_ps"] == pytest.approx(-40.0, abs=1e-4)
+    assert values["pair_skew_off_ps"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_edge_skew_is_the_median_over_the_edges():
+    values = measure(p_extra={5: (0.0, 200e-12), 6: (150e-12, 0.0)})
+    assert values["pair_skew_off_ps"] == pytest.approx(0.0, abs=1e-4)
+    assert values["pair_skew_on_ps"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_no_level_skew_when_the_p_side_cannot_conduct():
+    values = measure(vth_p=-1.1)
+    assert "pair_skew_off_ps" not in values
+    assert "pair_skew_on_ps" not in values
+    assert values["pair_skew_mid_off_ps"] == pytest.approx(MID_SKEW, abs=1e-4)
+
+
 def test_swapped_firing_is_out_of_order():
     order = list(ORDER)
     order[2], order[3] = order[3], order[2]
@@ -134,6 +172,10 @@ def test_post_prints_the_figures(tmp_path, monkeypatch, capsys):
         "transitions": "16",
         "fired_in_order": "1",
         "driver_power_mw": "0.9000",
+        "pair_skew_off_ps": "0.0",
+        "pair_skew_on_ps": "0.0",
+        "pair_skew_mid_off_ps": f"{MID_SKEW:.1f}",
+        "pair_skew_mid_on_ps": f"{-MID_SKEW:.1f}",
     }
 
 

@@ -275,6 +275,35 @@ def supply_power(time, current, vdd, start, stop):
     return vdd * window_mean(time, -current, start, stop)
 
 
+def edge_skews(table, level_n, level_p, phases=ROTATION, window=PHASE_SECONDS / 2):
+    """p-line crossing minus n-line crossing of each edge, (turn-off, turn-on) lists.
+
+    At turn-off the n line falls through level_n and the p line rises through
+    level_p, at turn-on the reverse. Each n edge is paired with the nearest p
+    edge of the same phase within window, and an n edge without one is left out.
+    """
+    t = column(table, "time")
+    off, on = [], []
+    for k in range(phases):
+        _, n_rises, n_falls = crossings(t, column(table, f"v(ph{k})"), level_n)
+        _, p_rises, p_falls = crossings(t, column(table, f"v(ph{k}_b)"), level_p)
+        for n_edges, p_edges, skews in ((n_falls, p_rises, off), (n_rises, p_falls, on)):
+            p_edges = np.asarray(p_edges)
+            for edge in n_edges:
+                if p_edges.size == 0:
+                    break
+                nearest = p_edges[np.argmin(abs(p_edges - edge))]
+                if abs(nearest - edge) < window:
+                    skews.append(nearest - edge)
+    return off, on
+
+
+def median_ps(skews, name):
+    if not skews:
+        raise MeasurementError(f"no {name} edge pairs found")
+    return float(np.median(skews)) * 1e12
+
+
 def phase_figures(table, vdd, vth_n, vth_p, power_window=(27e-9, 57e-9)):
     """Gap, overlap, order and driver power of the phases bench."""
     level_n, level_p = switch_levels(vdd, vth_n, vth_p)
@@ -286,7 +315,18 @@ def phase_figures(table, vdd, vth_n, vth_p, power_window=(27e-9, 57e-9)):
         raise MeasurementError(f"{len(gaps)} rotation and {len(jumps)} jump transitions found")
     q_sequence, ph_sequence = firing_order(table, spans, vdd / 2)
     power = supply_power(table["time"], column(table, "i(vddp)"), vdd, *power_window)
+    mid_off, mid_on = edge_skews(table, vdd / 2, vdd / 2)
+    skews = {
+        "pair_skew_mid_off_ps": median_ps(mid_off, "mid-rail turn-off"),
+        "pair_skew_mid_on_ps": median_ps(mid_on, "mid-rail turn-on"),
+    }
+    # a p switch that cannot conduct at mid-rail has no level to time
+    if level_p > 0:
+        level_off, level_on = edge_skews(table, level_n, level_p)
+        skews["pair_skew_off_ps"] = median_ps(level_off, "turn-off")
+        skews["pair_skew_on_ps"] = median_ps(level_on, "turn-on")
     return {
+        **skews,
         "level_n_v": level_n,
         "level_p_v": level_p,
         "gap_min_ps": min(gaps) * 1e12,
