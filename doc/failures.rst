@@ -131,9 +131,9 @@ Balanced gate drawn, output common mode at ss_cold (ss_cold, tt, ff_hot)
    The linearity target of 0.0087 dB is met. The output common mode at ss_cold, however, lies 8.16 mV below mid-rail, beyond the 8 mV that keeps the design's 2 mV of margin under the 10 mV row, so the attempt does not close ``matrix_linearity``. The offset of the histories over g now changes sign across the corners. Read from the startup runs' raw files over one rotation 2 us after enable, the output sits 1.5 mV below the common mode of g at ss_cold (g at -6.7 mV) and 9.5 mV above it at ff_hot (g at -5.3 mV), and vcmref, set 0.4 % low for the matrix offset of about +4.5 mV, centres neither corner. At ss_cold the wider NMOS at g takes back more charge than the lvt PMOS leaves there, as matrix_offset had shown on the schematic rotor (1.0 against 7.3 mV). The switch capacitance of the gate raised the effective Cr by 5.2 % at tt, and CH was not changed for it.
 
 Non-overlap gap at ss_cold, driver attempts (ss_cold, ff_cold, tt, ff_hot, ss_hot)
-   The gap reads 607 ps at ss_cold against the 300 ps budget (phases, CI run). At ss_cold the n switch conducts from 1.45 V of 1.62 V, so each ph line falls through that level at the start of its edge and the next line must rise to 0.9 vdd, and both edges lie in the gap together with the NOR3's PMOS stack and two inverters. pfet_01v8 gives 0.87 mA per 10 um at ss_cold against 3.59 mA for nfet_01v8 and 4.30 mA for nfet_01v8_lvt (operating point at Vgs = vdd and Vds = vdd/2), so the rising ph line and the PMOS stack set the gap there. The phases post prints the edge relation of each phase as pair_skew_off_ps and pair_skew_on_ps, the p-line crossing less the n-line crossing at the switch levels (median over the edges), and the same at mid-rail. The driver of the CI run reads -231 and +42 ps at tt, -196 and +47 ps at ff_hot, -169 and +22 ps at ff_cold and -338 and +68 ps at ss_hot, so its p half opens first and closes last. At ss_cold its p level lies below ground, and at mid-rail it reads -204 and +41 ps.
+   The gap reads 607 ps at ss_cold against the 300 ps budget (phases, CI run). At ss_cold the n switch conducts from 1.45 V of 1.62 V, so each ph line falls through that level at the start of its edge and the next line must rise to 0.9 vdd, and both edges lie in the gap together with the NOR3's PMOS stack and two inverters. pfet_01v8 gives 0.87 mA per 10 um at ss_cold against 3.59 mA for nfet_01v8 and 4.30 mA for nfet_01v8_lvt (operating point at Vgs = vdd and Vds = vdd/2), so the rising ph line and the PMOS stack set the gap there. The phases post prints the edge relation of each phase as pair_skew_off_ps and pair_skew_on_ps, the p-line crossing less the n-line crossing at the switch levels (median over the edges), and the same at mid-rail. On the matrix core the driver of the CI run reads -231 and +42 ps at tt, -196 and +47 ps at ff_hot, -169 and +22 ps at ff_cold and -338 and +68 ps at ss_hot, so its p half opens first and closes last. At ss_cold its p level lies below ground, and at mid-rail it reads -204 and +41 ps.
 
-   The first attempt widened the present topology (line inverters 40/90 um, predriver NMOS 12 um, NOR3 PMOS 16 um). Runs of the phases deck stopped at 90 ns (ngspice on the netlists of ``signoff sim``, extracted core with the matrix devices) read 281 ps at tt and 487 ps at ss_cold, 1.59 mW at tt, and a turn-off skew of -392 ps at tt. The second attempt drove the ph pull-up (120 um) straight from an lvt NAND3 of the previous phase's sensor and pulled ph down from rest through a slow inverter, with split gates on both lines. The same runs read 200, 325 and 138 ps at tt, ss_cold and ff_cold and 1.54 mW, and the n line left its switch level slowly at ss_cold, because its pull-down gate followed the slow node. Neither closed the row.
+   The first attempt widened the present topology (ph line inverter 40/90 um, predriver NMOS 12 um, NOR3 PMOS 16 um). Runs of the phases deck stopped at 90 ns (ngspice on the netlists of ``signoff sim``, extracted core with the matrix devices) read 281 ps at tt and 487 ps at ss_cold, 1.59 mW at tt, and a turn-off skew of -392 ps at tt. The second attempt drove the ph pull-up (120 um) straight from an lvt NAND3 of the previous phase's sensor and pulled ph down from rest through a slow inverter, with split gates on both lines. The same runs read 200, 325 and 138 ps at tt, ss_cold and ff_cold and 1.54 mW, and the n line left its switch level slowly at ss_cold, because its pull-down gate followed the slow node. Neither closed the row.
 
    The third attempt (commit 58cdfdf, 296 transistors) keeps the NAND3 pull-up of 150 um and pulls ph down (nfet_01v8_lvt W = 50) only once its own ph_b is high, sensed by an lvt NMOS in a NAND2 with rest_b. ph_b is pulled down from a NOR2 of the pull-up gate and rest_b. Its figures come from ``signoff sim`` of phases and startup on 2026-12-21 (extracted core on both sides, the balanced core of commit 424be6d). For the driver of the CI run, the phase figures on the matrix core come from ``signoff sim`` as well (ss_hot from an ngspice run of the same netlists), those on the balanced core from ngspice runs of the netlists of the third attempt's runs with the driver swapped, and its startup figures from the entry above:
 
@@ -159,7 +159,7 @@ Non-overlap gap at ss_cold, driver attempts (ss_cold, ff_cold, tt, ff_hot, ss_ho
    the same                                startup, ss_cold             76.8 deg                no fit
    ======================================  ===========================  ======================  ======================
 
-   No overlap came at any corner, the phases fired in order, and the gate error when hold falls read 0.10, 0.19 and 0.18 mV at tt, ss_cold and ff_hot. At ss_cold the post's crossover fit failed. The return ratio read 0.748 at 1.11 MHz and 1.284 at 2.22 MHz while the output common mode was still moving from -9.33 mV at 2 us to -7.90 mV settled. The attempt was therefore not kept, and the driver of the CI run is back in place. Its edge relation also differs from the driver of the CI run by more than 20 ps at tt and ss_hot, because the n line now follows its own p line, whose crossing of the p level moves with the PMOS threshold across the corners. At the pfet_01v8_lvt level of the drawn matrix at ss_cold (0.17 V), its p half turned on 28 ps after the n half, where that of the driver of the CI run turns on 55 ps before it (same runs). The phases bench still takes its p level from a pfet_01v8 reference device. The startup runs at tt and ff_hot took 169 and 155 CPU-seconds per simulated microsecond with two runs at once, and the one at ss_cold 907 CPU-seconds, so the cost was not judged.
+   No overlap came at any corner, the phases fired in order, and the gate error when hold falls read 0.10, 0.19 and 0.18 mV at tt, ss_cold and ff_hot. At ss_cold the post's crossover fit failed. The return ratio read 0.748 at 1.11 MHz and 1.284 at 2.22 MHz while the output common mode was still moving from -9.33 mV at 2 us to -7.90 mV settled. The attempt was therefore not kept, and the driver of the CI run is back in place. Its edge relation also differs from the driver of the CI run by more than 20 ps at tt and ss_hot, because the n line now follows its own p line, whose crossing of the p level moves with the PMOS threshold across the corners. At the pfet_01v8_lvt level of the drawn matrix at ss_cold (0.17 V), its p half turned on 30 ps after the n half and off 367 ps before it, where that of the driver of the CI run turns on 57 ps before it and off 230 ps before it (same runs, balanced core), which may be where the common mode at ss_cold moved. The phases bench still takes its p level from a pfet_01v8 reference device. The startup runs at tt and ff_hot took 169 and 155 CPU-seconds per simulated microsecond with two runs at once, and the one at ss_cold 907 CPU-seconds, so the cost was not judged.
 
 Lower signal common mode (ss_cold)
    With the matrix devices, a gate reads 356 Ohm at 0.80 V, 533 Ohm at 0.82 V and 846 Ohm at 0.84 V at ss_cold (switch_levels), and the histories swing about 0.2 V either side of vcm for a 150 mV step (matrix_step). vcm at 0.375 vdd (0.61 V at ss_cold) would keep the histories below 0.82 V. The gm bench at ss_cold, with the vcm, start-up, keeper and vcmref dividers scaled to 0.375 vdd for that run, put 14 mV across the OTA tail against its 96 mV saturation voltage, so the tail current fell from 66.9 to 17.4 uA and the gm of the input pair from 0.334 to 0.147 mS. At mid-rail the tail already sits at its edge (95 mV across). matrix_step at ss_cold with vcm at 0.375 vdd still read a gain change of 0.0161 dB and +0.18 %, because g ramps to 0.95 V, where the gate at g no longer conducts. The common mode stays at mid-rail. Lowering it would take an OTA with a PMOS input pair and a start-up post that reads the output against the lowered level, and it would still leave the gate at g short of the target.
