@@ -159,7 +159,7 @@ Non-overlap gap at ss_cold, driver attempts (ss_cold, ff_cold, tt, ff_hot, ss_ho
    the same                                startup, ss_cold             76.8 deg                no fit
    ======================================  ===========================  ======================  ======================
 
-   No overlap came at any corner, the phases fired in order, and the gate error when hold falls read 0.10, 0.19 and 0.18 mV at tt, ss_cold and ff_hot. At ss_cold the post's crossover fit failed. The return ratio read 0.748 at 1.11 MHz and 1.284 at 2.22 MHz while the output common mode was still moving from -9.33 mV at 2 us to -7.90 mV settled. The attempt was therefore not kept, and the driver of the CI run is back in place. On the matrix core the same driver read -1.01 mV at tt and -4.96 mV at ss_cold against +0.13 and -4.68 mV in the CI run, with 87.6 and 74.6 degrees of phase margin against 82.1 and 66.6 (startup, ``signoff sim`` of commit 58cdfdf), so the fit fails only with the balanced gate. Its edge relation also differs from the driver of the CI run by more than 20 ps at tt and ss_hot, because the n line now follows its own p line, whose crossing of the p level moves with the PMOS threshold across the corners. At the pfet_01v8_lvt level of the drawn matrix at ss_cold (0.17 V), its p half turned on 30 ps after the n half and off 367 ps before it, where that of the driver of the CI run turns on 57 ps before it and off 230 ps before it (same runs, balanced core), which may be where the common mode at ss_cold moved. The phases bench still takes its p level from a pfet_01v8 reference device. The startup runs at tt and ff_hot took 169 and 155 CPU-seconds per simulated microsecond with two runs at once, and the one at ss_cold 907 CPU-seconds, so the cost was not judged.
+   No overlap came at any corner, the phases fired in order, and the gate error when hold falls read 0.10, 0.19 and 0.18 mV at tt, ss_cold and ff_hot. At ss_cold the post's crossover fit failed. The return ratio read 0.748 at 1.11 MHz and 1.284 at 2.22 MHz while the output common mode was still moving from -9.33 mV at 2 us to -7.90 mV settled. The attempt was therefore not kept, and the driver of the CI run is back in place. On the matrix core the same driver read -1.01, -4.96 and +4.35 mV at tt, ss_cold and ff_hot against +0.13, -4.68 and +5.34 mV in the CI run, with 87.6, 74.6 and 102.9 degrees of phase margin against 82.1, 66.6 and 98.2 (startup, ``signoff sim`` of commit 58cdfdf), so the fit fails only with the balanced gate. Its edge relation also differs from the driver of the CI run by more than 20 ps at tt and ss_hot, because the n line now follows its own p line, whose crossing of the p level moves with the PMOS threshold across the corners. At the pfet_01v8_lvt level of the drawn matrix at ss_cold (0.17 V), its p half turned on 30 ps after the n half and off 367 ps before it, where that of the driver of the CI run turns on 57 ps before it and off 230 ps before it (same runs, balanced core), which may be where the common mode at ss_cold moved. The phases bench still takes its p level from a pfet_01v8 reference device. The startup runs at tt and ff_hot took 169 and 155 CPU-seconds per simulated microsecond with two runs at once, and the one at ss_cold 907 CPU-seconds, so the cost was not judged.
 
 Lower signal common mode (ss_cold)
    With the matrix devices, a gate reads 356 Ohm at 0.80 V, 533 Ohm at 0.82 V and 846 Ohm at 0.84 V at ss_cold (switch_levels), and the histories swing about 0.2 V either side of vcm for a 150 mV step (matrix_step). vcm at 0.375 vdd (0.61 V at ss_cold) would keep the histories below 0.82 V. The gm bench at ss_cold, with the vcm, start-up, keeper and vcmref dividers scaled to 0.375 vdd for that run, put 14 mV across the OTA tail against its 96 mV saturation voltage, so the tail current fell from 66.9 to 17.4 uA and the gm of the input pair from 0.334 to 0.147 mS. At mid-rail the tail already sits at its edge (95 mV across). matrix_step at ss_cold with vcm at 0.375 vdd still read a gain change of 0.0161 dB and +0.18 %, because g ramps to 0.95 V, where the gate at g no longer conducts. The common mode stays at mid-rail. Lowering it would take an OTA with a PMOS input pair and a start-up post that reads the output against the lowered level, and it would still leave the gate at g short of the target.
