@@ -69,7 +69,7 @@ Common mode after a standby exit at ss_cold (ss_cold)
 Standby exit from gates at vss (ss_cold)
    A step run at ss_cold with the nodes of the common-mode loop saved (a copy of the step deck, extracted rotor, design of the CI run of 2026-12-21) compared the standby exit with the cold start. vbn and vbp were parked at vss in standby, and hold is high in standby, so the closed RB bypass took every gm-cell gate to vss too. Each coupling capacitor then held the whole input common mode, 0.84 V against 0.11 V (NMOS) and 0.48 V (PMOS) when running. A cold start never reaches that state, because the input common-mode ramp lifts the lines and gates through Cc to about 0.46 V before en rises. The weak parks had also pulled the gates of the NMOS boost groups to vdd during standby, so when the next boost started, the sink group held vbp at 0.11 to 0.15 V for about 200 ns while vbn was still rising from 0 V. The PMOS half of the gm-cell ran far ahead of the NMOS half, and the common mode of g stood more than 100 mV above mid-rail for 300 ns (0.49 V at most). The OTA sat at its upper limit for 455 ns and took its compensation node to 1.28 V against about 0.80 V when running. That node still read 1.20 V when hold fell, against 0.92 V after the cold start, and walked back over more than a microsecond, because the trim PMOS barely conducts in that range. The common mode of g was 21.5 mV below mid-rail when hold fell, against 13.6 mV after the cold start.
 
-   vbn and vbp now rest on ibias in standby (0.59 V at ss_cold with the lines on it), which stays biased, and the gm-cell gates follow them. The gates of the two NMOS boost groups rest on ibias as well, and their parking devices to vdd are cut off while en is low. At ss_cold the common mode of g now stays more than 100 mV above mid-rail for 45 ns after the exit instead of 300 ns, and the compensation node reads 0.81 V when hold falls. The cold start changes too, because the parks now hold the lines near 0.75 V during the supply ramp. Figures of the step bench (extracted rotor), before from the CI run of 2026-12-21 and after from ``signoff sim`` runs of 2026-12-21 (at ss_cold the copy of the step deck with more nodes saved, the same circuit):
+   vbn and vbp now rest on ibias in standby (0.59 V at ss_cold with the lines on it), which stays biased, and the gm-cell gates follow them. The gates of the two NMOS boost groups rest on ibias as well, and their parking devices to vdd are cut off while en is low. At ss_cold the common mode of g now stays more than 100 mV above mid-rail for 45 ns after the exit instead of 300 ns, and the compensation node reads 0.81 V when hold falls. The cold start changes too, because the parks now hold the lines near 0.75 V during the supply ramp. Figures of the step bench (extracted rotor), before from the CI run of 2026-12-21 and after from ``signoff sim`` runs of 2026-12-21 (at ss_cold the step deck and its copy with more nodes saved read the same):
 
    =========================  =================  ================  =================
    figure                     ss_cold            tt                ss_hot

@@ -86,7 +86,7 @@ Standby then parked vbn and vbp at vss, and the closed RB bypass took every gm-c
 | gate error when hold falls, cold start | startup | 0.19 mV | 0.13 mV | 0.09 mV | 0.09 mV | 0.28 mV | 0.27 mV |
 | CMFB phase margin | startup | 66.6 deg | 65.9 deg | 82.1 deg | 82.3 deg | 84.8 deg | 85.1 deg |
 
-The ss_cold step figures come from a copy of the step deck that saves more nodes, on the same circuit. At ff_cold the step bench read 0.78 mV after standby against 0.21 mV in the CI run, and a gain match of 0.024 against 0.008 dB, a row judged at tt alone. At ff_hot it read 5.71 against 4.86 mV, and the startup bench 5.74 against 5.34 mV with a phase margin of 98.1 against 98.2 degrees, because the standby exit and the cold start now both reach the peak of the ff_hot common mode near 2 us (+4.7 mV from 3 us on). Gain, bandwidth and power moved by at most 0.004 dB, 0.02 kHz and 0.001 mW at both ff corners. Every corner now reads 5.71 mV or less 2 us after a standby exit, against the 8 mV that leaves the design its 2 mV of margin.
+At ss_cold the step bench and a copy of it that saves more nodes read the same figures. At ff_cold the step bench read 0.78 mV after standby against 0.21 mV in the CI run, and a gain match of 0.024 against 0.008 dB, a row judged at tt alone. At ff_hot it read 5.71 against 4.86 mV, and the startup bench 5.74 against 5.34 mV with a phase margin of 98.1 against 98.2 degrees, because the standby exit and the cold start now both reach the peak of the ff_hot common mode near 2 us (+4.7 mV from 3 us on). Gain, bandwidth and power moved by at most 0.004 dB, 0.02 kHz and 0.001 mW at both ff corners. Every corner now reads 5.71 mV or less 2 us after a standby exit, against the 8 mV that leaves the design its 2 mV of margin.
 
 Supply power is 2.73 mW at tt from the transistors, with the sequencer in d_cosim. The sequencer adds about 0.25 mW by estimate, not simulated: 18 flip-flops at 0.041 pJ of clock energy each (sky130_fd_sc_hd__dfrtp_1 at tt, from the kit's Liberty) at 200 MHz is 0.15 mW, and the clock pins with an estimated 100 fF of clock wiring add about 0.1 mW.
 
