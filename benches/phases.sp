@@ -35,14 +35,14 @@ xhistn vdd vss mid mid mid mid mid hold hold_b crlpf_history
 vrefg refg vss {vdd/2+0.3}
 vrefgb refgb vss {vdd/2-0.3}
 xrefn vdd refg mid0 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xrefp vss refgb mid0 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xrefp vss refgb mid0 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 .options method=gear
 .control
 set num_threads=1
 op
 let vtn = @m.xrefn.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vtp = @m.xrefp.msky130_fd_pr__pfet_01v8[vth]
+let vtp = @m.xrefp.msky130_fd_pr__pfet_01v8_lvt[vth]
 echo "vth_n_v = $&vtn"
 echo "vth_p_v = $&vtp"
 tran 20p 170n

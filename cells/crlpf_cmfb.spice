@@ -25,10 +25,11 @@ xm4 vcmfb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 
 xm5 tail vtail vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * compensation
-* Cc of 10 pF puts the zero near 0.43 MHz. With 2.5 pF, the pole of rz with some
+* Cc of 7.4 pF puts the zero near 0.58 MHz. With 2.5 pF, the pole of rz with some
 * 1.5 pF of trim gates nearly cancelled the zero, and the loop had 33 degrees of
-* phase margin at tt.
+* phase margin at tt. With h1 in the sensed mean the crossover lies near
+* 1.2 MHz at ss_hot, with 10 pF or 7.4 pF alike.
 xrz vcmfb comp vss sky130_fd_pr__res_high_po w=0.35 l=40
-xccomp1 comp vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xccomp1 comp vdd sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 
 .ends

@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - The rule that phase k rises once phase k-1 and its complement have fallen never holds, because ph(k-1)_b rises as phase k-1 ends. The ring stalls after phase 0 or overlaps.
      - fatal as written
      - ph(k) rises, and ph(k)_b falls, only after ph(k-1) has fallen and ph(k-1)_b has risen past turn-off at the far-end gates, and only while every other phase is off.
-     - ``phases`` with both rotors and histories as the load, including a token reload and en falling mid-phase, prints the gap and any overlap. No overlap at tt, ss_cold and ff_cold. The gap is 173 ps at ff_cold, but 409 ps at ss_cold against the 300 ps budget, which is listed as open.
+     - ``phases`` with both rotors and histories as the load, including a token reload and en falling mid-phase, prints the gap, any overlap and the edge skew of each phase, with the p level taken from the drawn matrix PMOS. Rows ``phase_overlap``, ``phase_gap_min`` and ``phase_gap_max`` at every corner; the gap reads 121 ps at ff_cold to 283 ps at ss_cold with the driver of 296 transistors (``signoff sim``, extracted core, 2026-12-21).
    * - 5
      - The 6 MHz tone at the output is about 0.35 mV. The step's tail leaks 7.5 mV into a DFT bin, and the tone lies below reltol times the signal.
      - serious (measurement)
@@ -100,8 +100,8 @@ The first working filter was read block by block, with its waveforms read at the
    * - R2
      - The output common mode settles 4.5 mV above that of g, which the CMFB senses. A diagnostic run read -13.0 mV left on Cr at every switch opening and vcm held about 6 mV high by reset charge through its 5 kOhm divider.
      - serious
-     - vcm divider of 1.25 kOhm Thevenin, and vcmref set 0.4 % low to centre the output.
-     - ``startup`` prints the settled offset (``cm_settled_mv``) beside the 2 us error.
+     - vcm divider of 1.25 kOhm Thevenin. With the balanced matrix gate the offset of the histories over g spans about 12 mV across the corners, so the CMFB now senses the mean of g and h1, which halves it, and vcmref is set 0.2 % low.
+     - ``startup`` prints the settled offset (``cm_settled_mv``) beside the 2 us error. Rows ``cm_settling``, ``cm_settling_mismatch`` and ``standby_cm_settling``.
    * - R3
      - Device bypass moved the start-up figures by more than a tenth of their margin, in either direction.
      - serious
@@ -110,13 +110,13 @@ The first working filter was read block by block, with its waveforms read at the
    * - R4
      - The phase margin was mapped from the damping of a second-order fit, which cannot see the crossover. Measured through the switching circuit, the loop had 32.6 degrees at tt.
      - serious
-     - Cc of 10 pF and a fivefold OTA tail. The margin comes from the loop gain, read from series and shunt tones at vcmfb after the start-up reading, combined by double injection.
+     - Cc of 10 pF (7.4 pF since the CMFB senses h1 too) and a fivefold OTA tail. The margin comes from the loop gain, read from series and shunt tones at vcmfb after the start-up reading, combined by double injection. With h1 sensed, the crossover at ss_hot lies at 1.18 MHz, just above the lowest tone of 1.11 MHz.
      - Row ``cmfb_phase_margin`` at every corner from ``startup``. ``tests/test_cmfb.py`` checks the measurement on a known two-pole loop with its poles in both orders.
    * - R5
      - At ss_cold the matrix pfet_01v8 is off at mid-rail and the nfet_01v8_lvt goes off some 80 mV above it. A 150 mV differential step read 1.22 dB less gain and 13.0 % more bandwidth than a 20 mV step (``make linearity`` on the drawn rotor; 1.28 dB on the schematic rotor before).
      - serious
-     - Not closed. A pfet_01v8_lvt of W = 45 moved the output common mode to +30 mV at ff_hot with its channel charge. The drawn core now carries a balanced gate, pfet_01v8_lvt W = 30 L = 0.35 in every gate and nfet_01v8_lvt W = 50 at g, which reads a gain change of +0.0076 dB and +0.40 % (matrix_step, ss_cold, extracted rotor) against the target of 0.0087 dB. Its output common mode 2 us after enable reads -8.16 mV at ss_cold, -3.80 mV at tt and +4.21 mV at ff_hot (startup, extracted rotor), so ss_cold lies beyond the 8 mV that keeps the design's margin. 2 us after a standby exit it reads 14.86 mV at ss_cold (step, extracted rotor), and the row ``standby_cm_settling`` fails there with the core as drawn.
-     - ``make linearity`` (switch resistance against level and the two-step-amplitude rotor bench at ss_cold) and ``startup``, recorded in the README. Open item ``matrix_linearity``.
+     - The drawn core carries a balanced gate, pfet_01v8_lvt W = 30 L = 0.35 in every gate and nfet_01v8_lvt W = 50 at g, which reads a gain change of +0.0076 dB and +0.40 % (matrix_step, ss_cold, extracted rotor) against the target of 0.0087 dB. Its channel charge sets the histories apart from g by an amount that changes sign across the corners, which the CMFB's sensing of h1 (R2) brings back within the common-mode rows.
+     - ``make linearity`` (switch resistance against level and the two-step-amplitude rotor bench at ss_cold), recorded in the README, and the common-mode rows at every corner.
    * - R6
      - The whole CI took 15,000 CPU-seconds with about half of the benches, and each whole-filter run repeats the start-up.
      - serious (verification)
@@ -142,3 +142,8 @@ The first working filter was read block by block, with its waveforms read at the
      - minor
      - The README states the sequencer's share as an estimate from the kit's Liberty data.
      - README.
+   * - C1
+     - A change after the review of the first working filter: the CMFB senses the mean of g and h1, so one pole of the filter (near 1.15 MHz) lies inside the common-mode loop, and the path through g has half its former gain. At ss_hot the crossover falls to 1.18 MHz, 0.3 dB above the lowest loop-gain tone, and a crossover below that tone would leave the row without a figure. The case was worked through with startup runs at every corner (design failures, "CMFB crossover near the lowest tone"), not by a separate reading of the plan.
+     - serious (verification)
+     - Not fixed. The margin itself reads 85 degrees or more at every corner.
+     - Row ``cmfb_phase_margin`` at every corner, which fails if the crossover leaves the tone plan.

@@ -45,6 +45,12 @@ Output common mode above g (tt, ff_hot)
 CMFB phase margin of 32.6 degrees (tt)
    Tones injected at vcmfb read a crossover of 1.48 MHz and 32.6 degrees of margin, where the damping of a second-order fit had been mapped to 86.9 degrees. With Cc at 2.5 pF the pole of Rz with about 1.5 pF of trim gates nearly cancelled the Rz Cc zero. Cc is now 10 pF, and the fivefold OTA tail keeps the crossover near 3 MHz (with Cc at 10 pF and a 1x tail the crossover fell below 1.1 MHz and g was still 3.8 mV off at 2.1 us).
 
+Output common mode spread with the balanced gate (ss_cold, ff_hot)
+   With the balanced gate drawn, the histories settle from about 0.1 mV below the common mode of g at ss_cold to 12 mV above it at ff_hot (startup, extracted core, settled figures against the vcmref of the time), and one fixed vcmref cannot centre that spread (see Balanced gate drawn, output common mode at ss_cold). The CMFB now senses the mean of g and h1 with equal weights, so the loop takes out about half of the offset that the switches leave between g and h1, and vcmref is set 0.2 % low (top resistor l = 504 against 500). A first trial sensed the outputs (h4) instead of h1. It read -4.27 mV at ss_cold, but at ff_hot the return ratio stayed below 1 from 1.11 to 10 MHz, because the four poles of the filter turn the output path against the path through g near 1.1 MHz. The path through h1 has one pole of the filter near 1.15 MHz. With the driver of the CI run and Cc of 10 pF, startup read -4.67 mV at ss_cold, -1.38 mV at tt, -2.24 mV at ss_hot and +3.62 mV at ff_hot, with 89.8, 92.2, 98.9 and 101.8 degrees of phase margin (``signoff sim``, extracted balanced core, 2026-12-21, before the standby change).
+
+CMFB crossover near the lowest tone (ss_hot)
+   Sensing h1 halves the gain of the path through g, so the crossover fell from about 3 MHz to between 1.4 and 2.3 MHz with Cc of 10 pF. With the driver of the third gap attempt it read 1.16 MHz at ss_hot, where the lowest loop-gain tone (1.11 MHz) read 0.18 dB. Cc was lowered to 7.4 pF (61 by 61 um), which moves the Rz Cc zero from 0.43 to 0.58 MHz, but the tone at 1.11 MHz rose by only 0.13 dB at ss_hot and 0.35 dB at ss_cold (startup, ``signoff sim``, extracted core, 2026-12-21), so near 1.1 MHz the loop gain is not set by Cc. The crossover at ss_hot now reads 1.18 MHz with 104 degrees of margin. It is not fixed: a crossover below the lowest tone would leave the post without a figure, and the row would fail as not measured. A tone plan that reaches lower, or more transconductance in the OTA, would give room.
+
 Voltage injection alone misread the loop (tt)
    The OTA output impedance is 0.2 to 2.7 times the impedance of the trim gates at vcmfb, so -vy/vx alone misread the magnitude of the loop gain by up to 10 dB. The loop-gain measurement combines a series voltage and a shunt current injection (Middlebrook's double injection).
 
@@ -191,6 +197,24 @@ Non-overlap gap at ss_cold, driver attempts (ss_cold, ff_cold, tt, ff_hot, ss_ho
 
    No overlap came at any corner, the phases fired in order, and the gate error when hold falls read 0.10, 0.19 and 0.18 mV at tt, ss_cold and ff_hot. At ss_cold the post's crossover fit failed. The return ratio read 0.748 at 1.11 MHz and 1.284 at 2.22 MHz while the output common mode was still moving from -9.33 mV at 2 us to -7.90 mV settled. The attempt was therefore not kept, and the driver of the CI run is back in place. On the matrix core the same driver read -1.01, -4.96 and +4.35 mV at tt, ss_cold and ff_hot against +0.13, -4.68 and +5.34 mV in the CI run, with 87.6, 74.6 and 102.9 degrees of phase margin against 82.1, 66.6 and 98.2 (startup, ``signoff sim`` of commit 58cdfdf), so the fit fails only with the balanced gate. Its edge relation also differs from the driver of the CI run by more than 20 ps at tt and ss_hot, because the n line now follows its own p line, whose crossing of the p level moves with the PMOS threshold across the corners. At the pfet_01v8_lvt level of the drawn matrix at ss_cold (0.17 V), its p half turned on 30 ps after the n half and off 367 ps before it, where that of the driver of the CI run turns on 57 ps before it and off 230 ps before it (same runs, balanced core), which may be where the common mode at ss_cold moved. The phases bench still takes its p level from a pfet_01v8 reference device. The startup runs at tt and ff_hot took 169 and 155 CPU-seconds per simulated microsecond with two runs at once, and the one at ss_cold 907 CPU-seconds, so the cost was not judged.
 
+Third gap attempt taken (all corners)
+   With the CMFB sensing g and h1 and Cc of 7.4 pF (entries above), the driver of the third attempt is back in place. The phases bench now takes its p level from a pfet_01v8_lvt W = 30 L = 0.35 reference, the device of the drawn matrix (see Phases bench read the p level of the old matrix PMOS). On the balanced core it reads the gaps and edge relations below (phases, ``signoff sim`` of 2026-12-21, extracted core) and no overlap, with the phases in order, at every corner:
+
+   ==========  ==============  ===============================  ================
+   corner      gap             turn-off, turn-on skew           driver power
+   ==========  ==============  ===============================  ================
+   tt          175 to 177 ps   -185, +29 ps                     1.73 mW
+   ss_cold     280 to 283 ps   -367, +30 ps                     1.31 mW
+   ss_hot      255 to 257 ps   -275, +37 ps                     1.40 mW
+   ff_cold     121 to 122 ps   -125, +22 ps                     2.09 mW
+   ff_hot      124 to 125 ps   -115, +20 ps                     2.33 mW
+   ==========  ==============  ===============================  ================
+
+   The startup bench on the same design (``signoff sim``, extracted balanced core, CMFB sensing g and h1, Cc of 7.4 pF, 2026-12-21) read an output common mode 2 us after enable of -0.22 mV at tt, -3.12 mV at ss_cold, -0.49 mV at ss_hot, -0.42 mV at ff_cold and +4.42 mV at ff_hot, with 93.1, 90.8, 104.1, 85.6 and 102.3 degrees of phase margin (crossover 1.72, 1.99, 1.18, 2.16 and 1.33 MHz) and a gate error of 0.17 mV or less at tt, ss_cold, ff_cold and ff_hot and 0.28 mV at ss_hot. The figures of the CI run are in the README.
+
+Bandwidth raised by the balanced gate (tt, ff_hot)
+   The switch capacitance of the balanced gate raised the effective Cr by 5.2 % at tt (rotor_cr, 1.683 to 1.770 pF), and the bandwidth to 529.2 kHz at tt and 539.4 kHz at ff_hot against the 550 kHz limit (see Balanced gate drawn). CH rose from 135 to 142 units, which brings CH/Cr back to about 26.3 at tt. The step bench then read 505.8 kHz at tt, 498.3 kHz at ss_hot and 515.6 kHz at ff_hot (``signoff sim``, extracted core, driver of the CI run, Cc of 10 pF, 2026-12-21).
+
 Lower signal common mode (ss_cold)
    With the matrix devices, a gate reads 356 Ohm at 0.80 V, 533 Ohm at 0.82 V and 846 Ohm at 0.84 V at ss_cold (switch_levels), and the histories swing about 0.2 V either side of vcm for a 150 mV step (matrix_step). vcm at 0.375 vdd (0.61 V at ss_cold) would keep the histories below 0.82 V. The gm bench at ss_cold, with the vcm, start-up, keeper and vcmref dividers scaled to 0.375 vdd for that run, put 14 mV across the OTA tail against its 96 mV saturation voltage, so the tail current fell from 66.9 to 17.4 uA and the gm of the input pair from 0.334 to 0.147 mS. At mid-rail the tail already sits at its edge (95 mV across). matrix_step at ss_cold with vcm at 0.375 vdd still read a gain change of 0.0161 dB and +0.18 %, because g ramps to 0.95 V, where the gate at g no longer conducts. The common mode stays at mid-rail. Lowering it would take an OTA with a PMOS input pair and a start-up post that reads the output against the lowered level, and it would still leave the gate at g short of the target.
 
@@ -235,6 +259,9 @@ Lean phase drivers moved the output common mode (ff_hot)
 
 ADC track switches off at ss_cold (ss_cold)
    The W = 1 kit transmission gate of the ADC load was 387 kOhm at mid-rail at ss_cold, a 39 ns time constant against the 20 ns track window. The track switch is now nfet_01v8_lvt W = 2 with pfet_01v8_lvt W = 2 L = 0.35 (8.9 kOhm at ss_cold).
+
+Phases bench read the p level of the old matrix PMOS (all corners)
+   The phases bench sets the turn-off level of the p switches from a reference device at mid-rail. After the matrix took pfet_01v8_lvt W = 30 L = 0.35, the reference stayed pfet_01v8, so the overlap, gap and skew figures were read against a threshold some 0.3 V away from that of the drawn switch (at ss_cold the p level read below ground). The reference is now the drawn device.
 
 Phases bench too slow (ss_cold)
    A 10 ps time step forced 22,000 time points at ss_cold (4 min 42 s). The deck runs at 20 ps over 170 ns, which moved the gap by 0.5 ps at ff_cold and 3 to 5 ps at ss_cold.
