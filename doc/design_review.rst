@@ -120,7 +120,7 @@ The first working filter was read block by block, with its waveforms read at the
    * - R6
      - The whole CI took 15,000 CPU-seconds with about half of the benches, and each whole-filter run repeats the start-up.
      - serious (verification)
-     - Boost groups simulate as single instances, the step deck writes its vectors once, the phases deck runs at a 20 ps step, and the start-up bench's mismatch samples stop after the 2 us reading. Leaner phase drivers were tried and reverted (see the design failures). The CI run of 2026-12-21 took 16,465 CPU-seconds and 47 minutes on 8 cores, so the 9,000 CPU-second target is not met.
+     - Boost groups simulate as single instances, the step deck writes its vectors once, the phases deck runs at a 20 ps step, and the start-up bench's mismatch samples stop after the 2 us reading. A lean phase driver was tried and reverted, and the driver of 296 transistors replaced that of 308 (see the design failures). The CI run of 2026-12-21 on commit f6afbdd took 18,368 CPU-seconds and 44 minutes on 8 cores, so the 9,000 CPU-second target is not met.
      - CPU-seconds and wall time of the whole CI in the README, with where the CPU goes.
    * - R7
      - A model bench would repeat the whole-filter step at each corner only to compare bandwidth.

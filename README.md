@@ -8,11 +8,13 @@ crlpf is a fourth-order charge-rotating discrete-time IIR low-pass filter on SKY
             | vbn vbp            vtail          vcm   vcmref             |
             v                      v             |      |
  inp/inn -->[ crlpf_gm ]--gp/gn-->[ crlpf_rotor x2 ]<->h1..h4<->[ crlpf_history x2 ]--> outp/outn (= h4)
-              ^  vcmfb  |sense       ^ ph0..5, ph0_b..5_b            ^ hold
+              ^  vcmfb  |sense g, h1 ^ ph0..5, ph0_b..5_b            ^ hold
               |         v            |                               |
             [ crlpf_cmfb ]<-vcmref   [ crlpf_phases ]<--q0..q5, hq-- [ crlpf_logic (SystemVerilog) ]<-- clk, en
                                                                           --> err
 ```
+
+The CMFB amplifier holds the mean of g and h1 at vcmref. The matrix switches leave charge on every Cr, which sets the histories apart from g by an amount that changes sign across the corners, and sensing h1 as well halves that offset at the outputs.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices in `cells/`, and the sequencer is synthesisable SystemVerilog in `rtl/`, run inside ngspice through d_cosim with Icarus. The rotating core, crlpf_rotor, is drawn by `layout/crlpf_rotor.py`, and every whole-filter bench simulates its extraction on both sides. The benches in `benches/` are plain ngspice decks with a Python post each, and the measurement code they share is in `python/crlpf_measure/`.
 
@@ -34,20 +36,20 @@ After en rises, the ring starts on the second clock edge, and the start-up hold 
 Results
 -------
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 66645ba with an empty HOME on 2026-12-21 (the CI run), which ran `signoff run` on both configurations. The drawn core has since taken the balanced matrix gate, and only the benches named in the design runs outside CI have run with it. With it the step bench misses the row for the common mode after a standby exit at ss_cold (14.86 mV). The whole-filter benches simulate the extracted rotor core on both sides, and every other analog block as its schematic with estimated wire loads, with the sequencer in d_cosim. The start-up bench also ran on six fixed-seed mismatch samples at tt, each stopped after the 2 us reading. The noise figure is an estimate from .noise of the transconductor with its bias and CMFB, plus the kT/C of the reset, the g-side switch opening and the four sharing events computed event by event, because ngspice has no periodic noise analysis.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit f6afbdd with an empty HOME on 2026-12-21 (the CI run), which ran `signoff run` on both configurations. The whole-filter benches simulate the extracted rotor core on both sides, and every other analog block as its schematic with estimated wire loads, with the sequencer in d_cosim. The start-up bench also ran on six fixed-seed mismatch samples at tt, each stopped after the 2 us reading. The noise figure is an estimate from .noise of the transconductor with its bias and CMFB, plus the kT/C of the reset, the g-side switch opening and the four sharing events computed event by event, because ngspice has no periodic noise analysis.
 
 | row | limit | tt | other corners | source | status |
 |---|---|---|---|---|---|
-| step response fit residual (function) | at most 1 % | 0.059 % | 0.056 (ss_cold) to 0.059 % (ff_hot) | extracted core | met |
-| 3 dB bandwidth | 450 to 550 kHz | 519.2 kHz | 508.4 (ss_cold) to 528.8 kHz (ff_hot) | extracted core | met |
-| in-band gain | 6 to 12 dB | 9.01 dB | 7.94 (ss_hot) to 10.12 dB (ff_cold) | extracted core | met |
-| rejection at 6 MHz | at least 50 dB at tt | 54.8 dB (null run 40.4 dB lower) | | extracted core | met |
-| input noise, 10 to 500 kHz (estimate) | at most 20 nV/rtHz | 12.05 nV/rtHz | 10.7 (ss_cold) to 13.4 nV/rtHz (ff_hot) | extracted core (Cr, CH), schematic gm-cell | met, and the 14 nV/rtHz stretch row too |
+| step response fit residual (function) | at most 1 % | 0.055 % | 0.053 (ss_cold) to 0.056 % (ff_hot) | extracted core | met |
+| 3 dB bandwidth | 450 to 550 kHz | 503.8 kHz | 492.0 (ss_cold) to 514.3 kHz (ff_hot) | extracted core | met |
+| in-band gain | 6 to 12 dB | 8.76 dB | 7.66 (ss_hot) to 9.87 dB (ff_cold) | extracted core | met |
+| rejection at 6 MHz | at least 50 dB at tt | 55.8 dB | | extracted core | met |
+| input noise, 10 to 500 kHz (estimate) | at most 20 nV/rtHz | 12.09 nV/rtHz | 10.69 (ss_cold) to 13.38 nV/rtHz (ff_hot) | extracted core (Cr, CH), schematic gm-cell | met, and the 14 nV/rtHz stretch row too |
 | HD3, 100 mVpp at 100 kHz | at most -40 dBc | | | | open, the model is not built |
-| supply power | at most 3 mW at tt | 2.73 mW | | extracted core | met |
-| CMFB phase margin, from the loop gain | at least 55 degrees | 82.1 degrees (crossover 3.10 MHz) | 66.6 (ss_cold) to 98.2 degrees (ff_hot) | extracted core | met |
-| output common mode 2 us after enable | at most 10 mV | 0.13 mV (settled 1.05 mV) | 0.22 (ff_cold) to 5.34 mV (ff_hot) | extracted core | met |
-| the same, mismatch at tt | at most 10 mV | | 0.31 to 3.19 mV over six samples | extracted core | met |
+| supply power | at most 3 mW at tt | 2.91 mW | | extracted core | met |
+| CMFB phase margin, from the loop gain | at least 55 degrees | 93.1 degrees (crossover 1.72 MHz) | 85.6 (ff_cold) to 104.1 degrees (ss_hot, crossover 1.18 MHz) | extracted core | met |
+| output common mode 2 us after enable | at most 10 mV | 0.22 mV (settled -0.95 mV) | 0.42 (ff_cold) to 4.42 mV (ff_hot) | extracted core | met |
+| the same, mismatch at tt | at most 10 mV | | 0.65 to 2.18 mV over six samples | extracted core | met |
 | model bandwidth against transistors | at most 4 % | | | | open, the model is not built |
 | sequencer self-checking bench and reset test | no failure | 0 failures | | Icarus | met |
 | flow slack and violations | no negative slack, no violation | | | | open, the flow is not run |
@@ -57,38 +59,26 @@ The project adds rows for the start-up sequence, the phase drivers and matching.
 
 | row | limit | tt | other corners or samples | status |
 |---|---|---|---|---|
-| gate error when hold falls, cold start | at most 1 mV | 0.09 mV | 0.17 (ff_cold) to 0.28 mV (ss_hot) | met |
-| the same, mismatch at tt | at most 1 mV | | 0.08 to 0.38 mV over six samples | met |
-| gate error when hold falls, after standby | at most 1 mV | 0.10 mV | 0.10 (ff_cold) to 0.36 mV (ss_cold) | met |
-| output common mode 2 us after a standby exit | at most 10 mV | 1.11 mV | 0.21 (ff_cold) to 9.79 mV (ss_cold) | met, with 0.2 mV to spare at ss_cold, 2.50 mV there since the standby change below |
-| step gain after standby against a cold start | at most 0.05 dB at tt | 0.007 dB | | met |
+| gate error when hold falls, cold start | at most 1 mV | 0.09 mV | 0.09 (ff_cold) to 0.28 mV (ss_hot) | met |
+| the same, mismatch at tt | at most 1 mV | | 0.08 to 0.30 mV over six samples | met |
+| gate error when hold falls, after standby | at most 1 mV | 0.09 mV | 0.09 (ff_cold) to 0.29 mV (ss_hot) | met |
+| output common mode 2 us after a standby exit | at most 10 mV | 0.70 mV | 0.56 (ff_cold) to 3.88 mV (ff_hot) | met |
+| step gain after standby against a cold start | at most 0.05 dB at tt | 0.001 dB | | met |
 | phase overlap at the switch gates | at most 0 ps | 0.0 ps | 0.0 ps at every corner | met |
-| non-overlap gap, design budget | 100 to 300 ps | 357 ps | 245 (ff_cold) to 607 ps (ss_cold) | missed above 300 ps, open |
+| non-overlap gap, design budget | 100 to 300 ps | 175 to 177 ps | 121 (ff_cold) to 283 ps (ss_cold) | met |
 | phases in ring order | in order | in order | in order at every corner | met |
-| gm-cell offset between the sides, mismatch | at most 3 mV | | 0.10 to 0.53 mV over six samples | met |
-| gm-cell HD2 between the sides, mismatch | at most -46 dBc | | -92.0 to -78.9 dBc over six samples | met |
-| gm-cell gate error when hold falls, gm bench, mismatch | at most 1 mV | | 0.07 to 0.25 mV over six samples | met |
-| spread of CH/Cr over one side, mismatch | at most 0.5 % | | 0.093 to 0.154 % over six samples | met |
+| gm-cell offset between the sides, mismatch | at most 3 mV | | 0.01 to 0.65 mV over six samples | met |
+| gm-cell HD2 between the sides, mismatch | at most -46 dBc | | -91.7 to -79.3 dBc over six samples | met |
+| gm-cell gate error when hold falls, gm bench, mismatch | at most 1 mV | | 0.03 to 0.26 mV over six samples | met |
+| spread of CH/Cr over one side, mismatch | at most 0.5 % | | 0.065 to 0.154 % over six samples | met |
 
-The bias boost groups stop about 525 ns after en rises at tt, before hold falls, so that the gm-cell gates follow vbn and vbp to their running value and keep it when hold falls (see the design failures, "Gate error under mismatch"). That closed the gate error under mismatch, at 0.08 mW more supply power, but the common mode 2 us after a standby exit rose at ss_cold from 6.95 mV in the previous CI run to 9.79 mV in the CI run, which left less than the 2 mV of margin that the design aims for.
+Supply power is 2.91 mW at tt from the transistors, with the sequencer in d_cosim, and the phase drivers take 1.73 mW of it (phases bench, both rotors). The sequencer adds about 0.25 mW by estimate, not simulated: 18 flip-flops at 0.041 pJ of clock energy each (sky130_fd_sc_hd__dfrtp_1 at tt, from the kit's Liberty) at 200 MHz is 0.15 mW, and the clock pins with an estimated 100 fF of clock wiring add about 0.1 mW.
 
-Standby then parked vbn and vbp at vss, and the closed RB bypass took every gm-cell gate there too, while the gates of the NMOS boost groups were parked at vdd. On the next exit the PMOS half of the gm-cell ran far ahead of the NMOS half, g stood well above mid-rail for 300 ns, and the CMFB amplifier sat at its limit and ended the hold away from its running point. In standby vbn, vbp and those boost gates now rest on ibias, which stays biased (see the design failures, "Standby exit from gates at vss"). The table compares the CI run with runs of the step and startup benches through `signoff sim` on 2026-12-21, extracted rotor, on the changed bias. The cold start changes a little too, because the lines now sit near 0.75 V when en rises.
+The CMFB's crossover lies between 1.18 MHz (ss_hot) and 2.16 MHz (ff_cold), because the mean it senses includes h1. At ss_hot the lowest loop-gain tone (1.11 MHz) reads 0.31 dB, so a design change that lowered the loop gain there by more would leave the row without a figure (see the design failures, "CMFB crossover near the lowest tone").
 
-| figure | bench | ss_cold, CI run | ss_cold, changed | tt, CI run | tt, changed | ss_hot, CI run | ss_hot, changed |
-|---|---|---|---|---|---|---|---|
-| output common mode 2 us after a standby exit | step | 9.79 mV | 2.50 mV | 1.11 mV | 0.83 mV | 4.43 mV | 0.43 mV |
-| step gain after standby against a cold start | step | 0.184 dB | 0.030 dB | 0.0074 dB | 0.0140 dB | 0.027 dB | 0.0096 dB |
-| gate error when hold falls, after standby | step | 0.36 mV | 0.17 mV | 0.10 mV | 0.10 mV | 0.31 mV | 0.29 mV |
-| in-band gain | step | 8.154 dB | 8.168 dB | 9.007 dB | 9.046 dB | 7.943 dB | 7.946 dB |
-| 3 dB bandwidth | step | 508.4 kHz | 508.2 kHz | 519.2 kHz | 518.9 kHz | 510.4 kHz | 510.4 kHz |
-| supply power | step | 2.04 mW | 2.04 mW | 2.73 mW | 2.73 mW | 2.22 mW | 2.22 mW |
-| output common mode 2 us after enable | startup | -4.68 mV | -4.27 mV | -0.13 mV | +0.41 mV | -1.76 mV | -1.28 mV |
-| gate error when hold falls, cold start | startup | 0.19 mV | 0.13 mV | 0.09 mV | 0.09 mV | 0.28 mV | 0.27 mV |
-| CMFB phase margin | startup | 66.6 deg | 65.9 deg | 82.1 deg | 82.3 deg | 84.8 deg | 85.1 deg |
+### Changes since the previous CI run
 
-At ss_cold the step bench and a copy of it that saves more nodes read the same figures. At ff_cold the step bench read 0.78 mV after standby against 0.21 mV in the CI run, and a gain match of 0.024 against 0.008 dB, a row judged at tt alone. At ff_hot it read 5.71 against 4.86 mV, and the startup bench 5.74 against 5.34 mV with a phase margin of 98.1 against 98.2 degrees, because the standby exit and the cold start now both reach the peak of the ff_hot common mode near 2 us (+4.7 mV from 3 us on). Gain, bandwidth and power moved by at most 0.004 dB, 0.02 kHz and 0.001 mW at both ff corners. Every corner now reads 5.71 mV or less 2 us after a standby exit, against the 8 mV that leaves the design its 2 mV of margin.
-
-Supply power is 2.73 mW at tt from the transistors, with the sequencer in d_cosim. The sequencer adds about 0.25 mW by estimate, not simulated: 18 flip-flops at 0.041 pJ of clock energy each (sky130_fd_sc_hd__dfrtp_1 at tt, from the kit's Liberty) at 200 MHz is 0.15 mW, and the clock pins with an estimated 100 fF of clock wiring add about 0.1 mW.
+The previous CI run (commit 66645ba, 2026-12-21) had the matrix devices in the drawn core, the CMFB sensing g alone, CH of 135 units, vbn and vbp parked at vss in standby, and a phase driver of 308 transistors. Its phase gap read 607 ps at ss_cold, and the common mode 2 us after a standby exit 9.79 mV there. Each change is in doc/failures.rst with the runs that tested it: the balanced gate (Balanced gate drawn), the standby rest of the bias lines (Standby exit from gates at vss), the CMFB sensing h1 and Cc of 7.4 pF (Output common mode spread with the balanced gate, CMFB crossover near the lowest tone), CH of 142 units (Bandwidth raised by the balanced gate) and the phase driver (Non-overlap gap at ss_cold, driver attempts, and Third gap attempt taken).
 
 The list of open items, `signoff/pending`, gives every row and part that is not met or not built yet, each with its figure.
 
@@ -111,7 +101,7 @@ The drawn core measures 73,465 um2 (from LVS). With the balanced gate (see the d
 
 The same bench at tt on six mismatch samples (`signoff sim`, extracted core) read a CH/Cr spread of 0.065 to 0.155 % over one side.
 
-The extraction of that layout (the netlist of `signoff run signoff/crlpf_rotor.toml`) puts 194 fF of wiring on each Cr node, 274 to 277 fF on each ph line, 280 to 283 fF on each ph_b line, 190 fF on g and 167 to 168 fF on h1 to h4 and vcm, against the 30, 30 and 25 fF that the schematic had estimated. The layout with the matrix devices had 203 fF, 273 to 274 fF, 271 to 274 fF, 180 fF and 179 to 180 fF. CH rose from 129 to 135 units to keep the bandwidth centred between ss_cold and ff_hot with the matrix devices, and it was not changed for the balanced gate, whose switch capacitance lowers CH/Cr by about 5 %.
+The extraction of that layout (the netlist of `signoff run signoff/crlpf_rotor.toml`) puts 194 fF of wiring on each Cr node, 274 to 277 fF on each ph line, 280 to 283 fF on each ph_b line, 190 fF on g and 167 to 168 fF on h1 to h4 and vcm, against the 30, 30 and 25 fF that the schematic had estimated. The layout with the matrix devices had 203 fF, 273 to 274 fF, 271 to 274 fF, 180 fF and 179 to 180 fF. CH rose from 129 to 135 units to keep the bandwidth centred between ss_cold and ff_hot with the matrix devices, and to 142 units for the balanced gate, whose switch capacitance raised the effective Cr by about 5 %. The rotor_cr table above comes from the run with 135 units.
 
 Design runs outside CI
 ----------------------
@@ -143,26 +133,26 @@ The drawn core carries the balanced gate: pfet_01v8_lvt W = 30 L = 0.35 in all 3
 | the same | step, ff_cold | 0.21 mV | 3.80 mV |
 | the same | step, ff_hot | | 3.71 mV |
 
-The matrix compresses large signals at ss_cold, because its pfet_01v8 is off at mid-rail there and the nfet_01v8_lvt turns off some 80 mV above it. The balanced gate meets the linearity target. Its output common mode at ss_cold, however, lies 8.16 mV below mid-rail 2 us after enable, beyond the 8 mV that keeps the design's 2 mV of margin under the 10 mV row, and 14.86 mV below it 2 us after a standby exit. With the core as drawn the locked row standby_cm_settling therefore fails at ss_cold, and the item `matrix_linearity` stays open. The cause and the other attempts are in doc/failures.rst (Balanced matrix gate, Balanced gate drawn). No other whole-filter bench has run with the balanced gate unless named there.
+The matrix compresses large signals at ss_cold, because its pfet_01v8 is off at mid-rail there and the nfet_01v8_lvt turns off some 80 mV above it. The balanced gate meets the linearity target. With the CMFB of the time, sensing g alone, its output common mode lay 8.16 mV below mid-rail at ss_cold 2 us after enable and 14.86 mV below it 2 us after a standby exit, as the table shows. The CMFB now senses the mean of g and h1, CH has 142 units, standby rests the bias lines on ibias, and the phase driver has 296 transistors, and the figures of that design are those of the CI run under Results. The causes and the other attempts are in doc/failures.rst (Balanced matrix gate, Balanced gate drawn, Output common mode spread with the balanced gate).
 
 Two more benches of that configuration run through `signoff sim` at any corner. `matrix_offset` reads how far h1 settles above the common mode of g, with an integrator in place of the gm-cell and CMFB that holds the mean of g at vcm, and the phase driver power. `switch_charge` reads the step that one gate leaves on Cr as it opens from a stiff node, and the charge that its gates draw from the phase lines.
 
-`make crossed` runs each block's shortest bench once at three crossings of the specification's ranges: fast transistors at 85 C and 1.62 V (ff_hot_low_supply), slow transistors at -40 C and 1.62 V with low-corner passives (ss_cold_low_passives), and fast transistors at 85 C and 1.98 V with high-corner passives (ff_hot_high_passives). The gm bench carries the bias and CMFB blocks, and the rotor bench carries the history block. It ran once on 2026-12-20, on the design of the CI run below, with the drawn rotor and its matrix devices.
+`make crossed` runs each block's shortest bench once at three crossings of the specification's ranges: fast transistors at 85 C and 1.62 V (ff_hot_low_supply), slow transistors at -40 C and 1.62 V with low-corner passives (ss_cold_low_passives), and fast transistors at 85 C and 1.98 V with high-corner passives (ff_hot_high_passives). The gm bench carries the bias and CMFB blocks, and the rotor bench carries the history block. It ran on 2026-12-21 on the design of the CI run (commit f6afbdd), with the drawn rotor.
 
 | bench | figure | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|
-| gm | HD3, 100 mVpp at 100 kHz | -76.0 dBc | -71.3 dBc | -75.8 dBc |
+| gm | HD3, 100 mVpp at 100 kHz | -76.0 dBc | -71.4 dBc | -75.9 dBc |
 | gm | transconductance at the pins | 0.964 mS | 0.944 mS | 0.993 mS |
-| gm | output common mode less vcm | -2.5 mV | -2.0 mV | -3.0 mV |
-| gm | gate error when hold falls (after the bias change) | 0.13 mV | 0.35 mV | 0.42 mV |
+| gm | output common mode less vcm | -1.3 mV | -0.8 mV | -1.8 mV |
+| gm | gate error when hold falls | 0.12 mV | 1.28 mV | 0.41 mV |
 | noise | input noise, 10 to 500 kHz (estimate) | 13.4 nV/rtHz | 11.1 nV/rtHz | 12.9 nV/rtHz |
-| phases | non-overlap gap | 347 ps | 607 ps | 251 ps |
+| phases | non-overlap gap | 173 to 174 ps | 280 to 283 ps | 124 to 125 ps |
 | phases | overlap | 0 | 0 | 0 |
-| phases | driver power, both rotors | 1.30 mW | 1.21 mW | 2.00 mW |
-| rotor_cr | Cr spread | 0.021 % | 0.094 % | 0.014 % |
-| rotor_cr | effective CH/Cr | 25.56 | 25.53 | 27.02 |
+| phases | driver power, both rotors | 1.50 mW | 1.31 mW | 2.33 mW |
+| rotor_cr | Cr spread | 0.011 % | 0.060 % | 0.009 % |
+| rotor_cr | effective CH/Cr | 25.46 | 26.09 | 27.19 |
 
-The gm and noise benches ran again at the three crossings on 2026-12-21, on the design of the CI run with the bias boost ending before hold falls. Their HD3, transconductance, output common mode and noise moved by at most 0.05 dB, 0.001 mS, 0.02 mV and 0.05 nV/rtHz against the rounded figures of the table, and the gate error row was added from that run. Every block works at the crossings, with no overlap and the phases in order. The non-overlap gap exceeds its 300 ps design budget at ss_cold_low_passives and ff_hot_low_supply, as it does at ss_cold and ss_hot, and the row phase_gap_max stays open with these figures. CH/Cr moves with the MIM corner against the wiring, which does not follow it, by -3 % to +3 % around its 26.34 at tt.
+Every block works at the crossings, with no overlap and the phases in order, and the gap lies within its 100 to 300 ps budget at all three. The gm bench at ss_cold_low_passives, however, reads a gate error of 1.28 mV when hold falls, against the 1 mV of the gate rows, where it read 0.35 mV on the design of the previous CI run. Between the two runs the bias lines came to rest on ibias in standby, which also holds them near 0.75 V during the supply ramp, and the CMFB's Cc fell to 7.4 pF. The whole filter was not run at that crossing, and the miss is an open item (crossed_gate_error). CH/Cr moves with the MIM corner against the wiring, which does not follow it, by -3 % to +4 % around its value at tt.
 
 Simulator tolerances
 --------------------
@@ -192,16 +182,18 @@ Every move stays below a tenth of its row's margin, so the decks keep their tole
 Simulation cost
 ---------------
 
-The CI run (`.ci/run` on a fresh clone of commit 66645ba with an empty HOME, 2026-12-21) took 47 minutes of wall time and 16,465 CPU-seconds (16,371 user and 95 system) on 8 cores, and ended SIGNOFF OPEN for crlpf and SIGNOFF PASS for crlpf_rotor. One or two design simulations outside CI shared the machine during it. The previous CI run (2026-12-20) took 82 minutes and 30,010 CPU-seconds, with two to four other simulations on the machine for its first 40 minutes. The 9,000 CPU-second target is not met. The cost is in the whole-filter transients, which ran at 150 to 320 CPU-seconds per simulated microsecond:
+The CI run (`.ci/run` on a fresh clone of commit f6afbdd with an empty HOME, 2026-12-21) took 44 minutes of wall time and 18,368 CPU-seconds (18,271 user and 97 system) on 8 cores, with no other simulation on the machine, and ended SIGNOFF OPEN for crlpf and SIGNOFF PASS for crlpf_rotor. The previous CI run (commit 66645ba) took 47 minutes and 16,465 CPU-seconds, with one or two design simulations beside it. The 9,000 CPU-second target is not met. The cost is in the whole-filter transients:
 
 | bench | runs | simulated per run | CPU-seconds |
 |---|---|---|---|
-| step | 5 corners | 7.46 us | 6,860 (2,096 at ff_cold, 1,153 to 1,225 at the others) |
-| startup | 5 corners | 4.55 us | 4,709 (698 at tt, 1,466 at ff_cold) |
-| startup | 6 samples at tt | 2.15 us | 2,526 |
-| reject (tt, tone and null, 3.61 us each), faults, block benches, noise, logic, pytest, installs and the rotor configuration | | | 2,369, the remainder |
+| step | 5 corners | 7.46 us | 7,881 (1,950 at ff_cold, 1,406 to 1,583 at the others) |
+| startup | 5 corners | 4.55 us | 4,741 (838 at ff_hot to 1,135 at ff_cold) |
+| startup | 6 samples at tt | 2.15 us | 2,439 |
+| reject (tt, tone and null, 3.61 us each), faults, block benches, noise, logic, pytest, installs and the rotor configuration | | | 3,307, the remainder |
 
-The mismatch samples of the start-up bench now stop after the 2 us reading, because the loop-gain rows are judged at the corners alone, which saved some 14 us of simulated time. The step bench still simulates the 2 us start-up at each corner again, because the locked rows read the step and the start-up from two benches. The longest single run is the step at ff_cold. At ff_cold every time point needs about 6.1 Newton iterations against 3.7 at tt, from the supply ramp on, while the phases bench (drivers, rotors and histories alone) needs 2.8 against 2.6, so the extra iterations lie in the bias, transconductor and CMFB at -40 C (runs of the first 0.25, 0.5, 0.8 and 1.2 us of the step deck at tt and ff_cold, 2026-12-21). The bias, transconductor and CMFB alone, with a 1.4 kOhm and 1.7 pF load to vcm on each output in place of the rotors, took 2.04 iterations per time point at both corners (a scratch deck at fixed 20 ps steps over the first 0.6 us, 2026-12-21), so the extra iterations appear only with the rotors and histories attached. The standby parking change leaves the count alone (705,193 iterations over 114,805 time points in the step at ff_cold, against 705,639 over 114,891 in the CI run). The phase driver, with 308 of the filter's some 500 transistors, is the largest block, and a leaner driver that switches both lines of a phase together is the next saving.
+The same decks cost less alone than side by side. The step at tt read 124 CPU-seconds per simulated microsecond with a load average of 5 to 6 on the machine (`signoff sim`, the design of the CI run with the driver of 308 transistors and Cc of 10 pF), and 194 in the CI run, where eight ran at once. Against the previous CI run the rotor has 156 transistors a side instead of 144 and the balanced gate's larger switch capacitance, and the phase driver has 296 transistors instead of 308, with faster edges.
+
+The mismatch samples of the start-up bench stop after the 2 us reading, because the loop-gain rows are judged at the corners alone. The step bench still simulates the 2 us start-up at each corner again, because the locked rows read the step and the start-up from two benches. The longest single run is the step at ff_cold. In the previous design every time point of it needed about 6.1 Newton iterations against 3.7 at tt, from the supply ramp on, while the phases bench (drivers, rotors and histories alone) needed 2.8 against 2.6 (runs of the first 0.25, 0.5, 0.8 and 1.2 us of the step deck at tt and ff_cold, 2026-12-21). The bias, transconductor and CMFB alone, with a 1.4 kOhm and 1.7 pF load to vcm on each output in place of the rotors, took 2.04 iterations per time point at both corners (a scratch deck at fixed 20 ps steps over the first 0.6 us, 2026-12-21), so the extra iterations appear only with the rotors and histories attached. In the CI run the step at ff_cold took 1.35 times the CPU of the step at tt, against 1.8 times in the previous one.
 
 Tools
 -----
