@@ -93,6 +93,9 @@ Standby exit from gates at vss (ss_cold)
 Standby exit, attempt not taken: RB bypass open in standby (ss_cold)
    With the boost gates resting on ibias as above but vbn and vbp still parked at vss, the RB bypass was opened whenever en is low (a NAND of hold and en in crlpf_gm), so the gates kept their charge through RB Cc in standby. The step bench at ss_cold (copy of the deck with more nodes saved, extracted rotor) read standby_cm_error_mv 3.22, gain_match_db 0.0152 and standby_gate_error_mv 0.197. The gates decay toward vss through RB Cc, with a time constant of over 100 us, so after a long standby the exit would start from the old state again. Parking the lines on ibias holds the gates near their running value for any length of standby, and it was taken instead.
 
+Gate error at the slow, cold, low-passive crossing (ss_cold_low_passives)
+   ``make crossed`` on commit f6afbdd read a gm-cell gate error of 1.28 mV when hold falls in the gm bench at ss_cold_low_passives, against the 1 mV of the gate rows, where the design of the previous CI run read 0.35 mV. The same bench read 0.34 mV with the standby parking of that design (vbn and vbp to vss, the vcmref trim of now), 1.28 mV with the CMFB's Cc back at 10 pF, and 0.39 mV at ss_cold (``signoff sim`` of the extra configuration, 2026-12-21). The rest of the bias lines on ibias (Standby exit from gates at vss) therefore causes it, probably through the lines' level during the supply ramp, which is not yet shown. It is not mended, and the whole filter has not run at that crossing.
+
 Rotor, history and phase drivers
 --------------------------------
 

@@ -152,7 +152,7 @@ Two more benches of that configuration run through `signoff sim` at any corner. 
 | rotor_cr | Cr spread | 0.011 % | 0.060 % | 0.009 % |
 | rotor_cr | effective CH/Cr | 25.46 | 26.09 | 27.19 |
 
-Every block works at the crossings, with no overlap and the phases in order, and the gap lies within its 100 to 300 ps budget at all three. The gm bench at ss_cold_low_passives, however, reads a gate error of 1.28 mV when hold falls, against the 1 mV of the gate rows, where it read 0.35 mV on the design of the previous CI run. Between the two runs the bias lines came to rest on ibias in standby, which also holds them near 0.75 V during the supply ramp, and the CMFB's Cc fell to 7.4 pF. The whole filter was not run at that crossing, and the miss is an open item (crossed_gate_error). CH/Cr moves with the MIM corner against the wiring, which does not follow it, by -3 % to +4 % around its value at tt.
+Every block works at the crossings, with no overlap and the phases in order, and the gap lies within its 100 to 300 ps budget at all three. The gm bench at ss_cold_low_passives, however, reads a gate error of 1.28 mV when hold falls, against the 1 mV of the gate rows, where it read 0.35 mV on the design of the previous CI run. Between the two runs the bias lines came to rest on ibias in standby, which also holds them near 0.75 V during the supply ramp, and the CMFB's Cc fell to 7.4 pF. The same bench at that crossing read 0.34 mV with the standby parking of the previous CI run and 1.28 mV with Cc back at 10 pF, and 0.39 mV at ss_cold (`signoff sim` of the extra configuration, 2026-12-21), so the rest on ibias causes the miss. It is not mended yet, the whole filter was not run at that crossing, and the miss is an open item (crossed_gate_error). CH/Cr moves with the MIM corner against the wiring, which does not follow it, by -3 % to +4 % around its value at tt.
 
 Simulator tolerances
 --------------------
