@@ -106,7 +106,7 @@ Cr larger than drawn (tt)
    With 0.40 pF units, Cr came out at 2.00 pF, because the twelve 30 um switches on each Cr node add about 0.39 pF. The units are now 12.6 by 12.6 um, and CH rose from 112 to 129 units to keep CH/Cr at 27.1 with the parasitics.
 
 Phase gap too long (tt)
-   The first phase driver had five gate levels between q(k) and the line, and its last inverter drove a 0.9 pF line at a fanout of about 25, which gave a 540 ps gap. Shared line sensors, a rest signal computed ahead of the edge and a NOR3 and NAND3 pair driving 30/60 um buffers bring it to 252 ps. The gap at ss_cold is still 409 ps against the 300 ps budget (see the open items).
+   The first phase driver had five gate levels between q(k) and the line, and its last inverter drove a 0.9 pF line at a fanout of about 25, which gave a 540 ps gap. Shared line sensors, a rest signal computed ahead of the edge and a NOR3 and NAND3 pair driving 30/60 um buffers bring it to 252 ps. The gap at ss_cold was still 409 ps against the 300 ps budget, and the driver that meets it is in the entries below (Non-overlap gap at ss_cold, driver attempts, and Third gap attempt taken).
 
 Matrix switch off above mid-rail (ss_cold)
    At ss_cold the pfet_01v8 of each transmission gate is off at mid-rail and the nfet_01v8_lvt has about 30 mV of overdrive, so the gate's resistance rises from 356 Ohm at 0.80 V to 4.4 kOhm at 0.90 V and 14 kOhm at 1.0 V. A current-driven rotor bench at ss_cold, on the schematic rotor before it was drawn, read 1.28 dB less gain and 13 % more bandwidth for a 150 mV differential input step than for a 20 mV step (1.22 dB and 13.0 % on the drawn rotor). With pfet_01v8_lvt of W = 60 L = 0.35 the same bench read 0.003 dB and 0.03 %, and with W = 45 the gate stays under 510 Ohm from 0.5 to 1.1 V. With W = 45 the lvt PMOS dominates the charge that each gate leaves on Cr as it opens, and the output common mode 2 us after enable moved to +8.0 mV at tt and +30.0 mV at ff_hot, against -0.1 and +6.0 mV with pfet_01v8. The matrix is back on pfet_01v8 W = 30, and the compression at ss_cold is an open item until the two channel charges are balanced or the signal common mode is lowered.
