@@ -157,7 +157,7 @@ Every block works at the crossings, with no overlap and the phases in order, and
 Simulator tolerances
 --------------------
 
-Every whole-filter deck runs at reltol = 2e-3, vntol = 10 uV, abstol = 0.1 nA and chgtol = 0.1 pC with KLU and without device bypass, because bypass moved the start-up figures by more than a tenth of their margin in either direction. `make accuracy` runs step and startup at tt and ff_hot at ngspice's default tolerances without bypass, and startup also at reltol 1e-4, and prints each judged figure's move against a tenth of its row's margin. It ran once, on 2026-12-20, on the design before the common-mode changes, with the schematic rotor and a leaner phase driver that was reverted afterwards. It was not rerun on the final design.
+Every whole-filter deck runs at reltol = 2e-3, vntol = 10 uV, abstol = 0.1 nA and chgtol = 0.1 pC with KLU and without device bypass, because bypass moved the start-up figures by more than a tenth of their margin in either direction. `make accuracy` runs step and startup at tt and ff_hot at ngspice's default tolerances without bypass, and startup also at reltol 1e-4, and prints each judged figure's move against a tenth of its row's margin. It ran once, on 2026-12-20, on the design before the common-mode changes, with the schematic rotor and a leaner phase driver that was reverted afterwards. It was rerun in part on the design of the CI run, below.
 
 | bench | corner | figure | deck | move at default tolerances | move at reltol 1e-4 | a tenth of the margin |
 |---|---|---|---|---|---|---|
@@ -178,6 +178,19 @@ Every whole-filter deck runs at reltol = 2e-3, vntol = 10 uV, abstol = 0.1 nA an
 | startup | ff_hot | gate_error_mv | 0.2653 | -0.0012 | -0.0012 | 0.073 |
 
 Every move stays below a tenth of its row's margin, so the decks keep their tolerances. gain_match_db has the least room. The common-mode figures at ff_hot of that design (11.3 mV) had no margin to compare with and moved by +0.05 mV (default) and +0.10 mV (reltol 1e-4).
+
+`make accuracy` was started again on 2026-12-21 on the design of the CI run (commit f6afbdd), with all ten runs at once. Its runs at the decks' own tolerances read the same figures as the CI run. The startup runs at ngspice's default tolerances without bypass finished, and moved every figure by less than a tenth of its row's margin:
+
+| bench | corner | figure | deck | move at default tolerances | a tenth of the margin |
+|---|---|---|---|---|---|
+| startup | tt | cm_error_mv | 0.216 | -0.053 | 0.978 |
+| startup | tt | pm_deg | 93.06 | -0.47 | 3.81 |
+| startup | tt | gate_error_mv | 0.0857 | -0.0002 | 0.091 |
+| startup | ff_hot | cm_error_mv | 4.421 | +0.072 | 0.558 |
+| startup | ff_hot | pm_deg | 102.31 | -0.55 | 4.73 |
+| startup | ff_hot | gate_error_mv | 0.173 | -0.038 | 0.083 |
+
+The step runs at default tolerances and the startup runs at reltol 1e-4 had not finished after 48 minutes and were stopped, so those comparisons are not made on this design. The default-tolerance startup at ff_hot took 452 CPU-seconds per simulated microsecond, against 211 at the deck's tolerances with the same load.
 
 Simulation cost
 ---------------
