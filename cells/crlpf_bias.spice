@@ -10,13 +10,16 @@ xnandp2 boost_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xboostn boost boost_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xboostp boost boost_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* end of the line boost, about 525 ns after en rises at tt
+* end of the line boost, about 410 ns after en rises at tt
 * vbn and vbp then settle to their running value with the gm-cell gates still
 * on them, so the gates keep the running value, and not the boosted one, when
-* hold falls. At every corner the delay outlasts the time the boosted lines need
-* to come within 1 mV, from ff_cold, where it is shortest, to ss_hot.
+* hold falls. The delay runs from 290 ns (ff_cold, and slow transistors with
+* low-corner passives) to 580 ns (ss_hot) in the gm bench. It is short enough
+* to leave the lines 380 ns or more to recover from the boost before hold falls
+* where the passives are high, and the vbp boost is strong enough to bring vbp
+* down from its standby rest within it where they are low.
 xslowp slowtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrslow slowtop slow vss sky130_fd_pr__res_high_po w=0.35 l=770  $ 715k
+xrslow slowtop slow vss sky130_fd_pr__res_high_po w=0.35 l=600  $ 557k
 xcslow slow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pf
 xslown slow en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xslowinvn charging slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -76,7 +79,11 @@ xndio vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=3.5 ad=8.7 as=8.7 pd=60.58 
 * and the ota ended the hold far from its running point at ss_cold.
 xpark_n vbn en_b ibias vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* boost devices for vbp, eight units each
+* boost devices for vbp, sixteen units each
+* Sixteen units against the two that run vbp pull it down from its standby rest
+* on ibias, 0.4 V above its running value at ss_cold, within the boost. With
+* eight, and a boost of 715k, the gm pmos gates were left 1.28 mV off their line
+* at slow, cold transistors with low-corner passives, where the boost is shortest.
 * Each is one instance of several units (m and mult), so it costs one device to
 * simulate. A single nfet of nine times the width carried 0.3 % more current per
 * unit width, and with such devices vbp moved 2.1 mV when the boost turned off.
@@ -90,14 +97,14 @@ xpark_n vbn en_b ibias vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.5
 * charge lands on the line too, and the gate switches carry no current.
 * In standby the nmos groups' gates rest on ibias instead of vdd. A sink group
 * parked at vdd held vbp near 0.15 V for the first 200 ns after a standby exit.
-xsinkb sinkb sinkbg vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsinkb sinkb sinkbg vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xparktop parktop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkbrest sinkbg en_b ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndiobrest ndiobg en_b ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkbsw vbp lineboost sinkb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsinkbgsw sinkbg lineboost ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkbpark sinkbg boost_late parktop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, takes little during an overlap
-xpdiob pdiob pdiobg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=8 mult=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpdiob pdiob pdiobg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=16 mult=16 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xpdiobsw vbp lineboost pdiob vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpdiobgsw pdiobg lineboost vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdiobpark pdiobg boost_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
