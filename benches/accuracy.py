@@ -37,19 +37,27 @@ def quoted(values):
 
 
 def prepare(config, bench, variant, corner):
-    """Writes the deck variant and a configuration of its own, returns its name."""
-    name = f"accuracy_{bench['name']}_{variant}_{corner}"
-    deck_text = (ROOT / bench["deck"]).read_text()
-    if variant != "deck":
-        deck_text = accuracy.with_tolerances(deck_text, accuracy.VARIANTS[variant])
-    deck = WORK / f"{bench['name']}_{variant}.sp"
-    deck.write_text(deck_text)
+    """Writes the bench's variant and a configuration of its own, returns its name.
 
+    A deck bench gets a copy of its deck with the variant's tolerances, and a
+    command bench is asked for them with --tolerances.
+    """
+    name = f"accuracy_{bench['name']}_{variant}_{corner}"
     library = config["library"]
     lines = [f'include = "{config["include"]}"', f'name = "{name}"', "", "[library]",
              f"cells = {quoted(library['cells'])}", f'schematic = "{library["schematic"]}"', "",
-             "[[bench]]", f'name = "{bench["name"]}"', f'deck = "{deck.relative_to(ROOT)}"',
-             f'post = "{bench["post"]}"', f"minutes = {bench.get('minutes', 30) * 3}"]
+             "[[bench]]", f'name = "{bench["name"]}"']
+    if "command" in bench:
+        command = bench["command"] + ("" if variant == "deck" else f" --tolerances {variant}")
+        lines += [f'command = "{command}"', f"cell = {quoted(bench['cell'])}"]
+    else:
+        deck_text = (ROOT / bench["deck"]).read_text()
+        if variant != "deck":
+            deck_text = accuracy.with_tolerances(deck_text, accuracy.VARIANTS[variant])
+        deck = WORK / f"{bench['name']}_{variant}.sp"
+        deck.write_text(deck_text)
+        lines += [f'deck = "{deck.relative_to(ROOT)}"', f'post = "{bench["post"]}"']
+    lines.append(f"minutes = {bench.get('minutes', 30) * 3}")
     for cell in config.get("cell", []):
         lines += ["", "[[cell]]"] + [f'{key} = "{value}"' for key, value in cell.items()]
     (WORK / f"{name}.toml").write_text("\n".join(lines) + "\n")
@@ -67,8 +75,12 @@ def run(job, simulate=True):
                             "--corner", corner, "--samples", "0"],
                            cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner
+    # a deck bench prints into run.log and its post into post.log, a command bench into run.log alone
+    parts = ["run.log"]
+    if "post" in tomllib.loads((WORK / f"{name}.toml").read_text())["bench"][0]:
+        parts.append("post.log")
     text = ""
-    for part in ("run.log", "post.log"):
+    for part in parts:
         if not (folder / part).is_file():
             raise MeasurementError(f"{name}: {folder / part} is missing")
         text += (folder / part).read_text(errors="replace")

@@ -1,11 +1,12 @@
-* whole-filter fixture: supply ramp, enable, clock, bias, source, adc load
+* whole-filter fixture: enable, clock, bias, source, adc load
+* The deck adds the supply, source common mode and adc reference, as a ramp
+* (supply_ramp.spice) or steady (supply_steady.spice).
 .include $ROOT/cells/crlpf_logic.spice
 .include $ROOT/cells/crlpf_core.spice
 .include $ROOT/cells/crlpf.spice
 .include $ROOT/benches/adc_load.spice
 
-* supply ramps with every node at 0 V, the deck raises en after it
-vdd vdd 0 pwl(0 0 100n {vdd})
+* the deck drives en_drive
 ren en_drive en 200
 
 * 200 MHz clock, rising at every phase end
@@ -16,7 +17,6 @@ rclk clk_drive clk 50
 ibias vdd ibias {ibias}
 
 * 200 ohm differential source around a common mode that follows the supply
-vcmin cm_drive 0 pwl(0 0 100n {vdd/2})
 rinp drivep inp 100
 rinn driven inn 100
 
@@ -26,6 +26,5 @@ xdut vdd 0 inp inn outp outn ibias clk en err crlpf
 vtrack track 0 pulse(0 {vdd} 200p 100p 100p 19.6n 40n)
 vtrackb track_b 0 pulse({vdd} 0 200p 100p 100p 19.6n 40n)
 vreset reset 0 pulse(0 {vdd} 20.2n 100p 100p 19.6n 40n)
-vadcref adcref 0 pwl(0 0 100n {vdd/2})
 xadcp vdd 0 outp track track_b reset adcref crlpf_adc_load
 xadcn vdd 0 outn track track_b reset adcref crlpf_adc_load

@@ -1,5 +1,6 @@
 crlpf rejection at 6 MHz
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/supply_ramp.spice
 ven en_drive 0 pwl(0 0 102.4n 0 102.6n {vdd})
 .options klu bypass=0 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 .param tone=0.1

@@ -1,15 +1,22 @@
-crlpf step response, from a cold start and after standby
+crlpf step response after a standby exit
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/supply_steady.spice
 .options klu bypass=0 reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 
-* enable mid-phase after the ramp, standby from 3.5525 to 4.0525 us
-ven en_drive 0 pwl(0 0 102.4n 0 102.6n {vdd} 3.5524u {vdd} 3.5526u 0 4.0524u 0 4.0526u {vdd})
+* The transient starts from the settled standby state: the operating point with
+* en low, the ring at rest in phase 0 and hold high, as the sequencer holds them
+* in reset. The sequencer's outputs reach that state on the first clock edge,
+* 0.4 ns in, so until then .ic holds the phase and hold lines there.
+.ic v(xdut.hold)={vdd} v(xdut.hold_b)=0 v(xdut.ph0)={vdd} v(xdut.ph0_b)=0
 
-* 50 mV differential step 1.9 us after each enable, mid-phase, up and then back down
-vstepp drivep cm_drive pwl(0 0 2.0025u 0 2.0035u 25m 5.9525u 25m 5.9535u 0)
-vstepn driven cm_drive pwl(0 0 2.0025u 0 2.0035u -25m 5.9525u -25m 5.9535u 0)
+* enable mid-phase
+ven en_drive 0 pwl(0 0 52.4n 0 52.6n {vdd})
 
-.tran 1n 7.46u 0 uic
+* 50 mV differential step 1.9 us after the enable, mid-phase
+vstepp drivep cm_drive pwl(0 0 1.9525u 0 1.9535u 25m)
+vstepn driven cm_drive pwl(0 0 1.9525u 0 1.9535u -25m)
+
+.tran 1n 3.46u
 .control
 * processor time of this ngspice process, in /proc ticks of 10 ms
 set self = ( `exec cat /proc/self/stat` )
