@@ -94,7 +94,26 @@ Standby exit, attempt not taken: RB bypass open in standby (ss_cold)
    With the boost gates resting on ibias as above but vbn and vbp still parked at vss, the RB bypass was opened whenever en is low (a NAND of hold and en in crlpf_gm), so the gates kept their charge through RB Cc in standby. The step bench at ss_cold (copy of the deck with more nodes saved, extracted rotor) read standby_cm_error_mv 3.22, gain_match_db 0.0152 and standby_gate_error_mv 0.197. The gates decay toward vss through RB Cc, with a time constant of over 100 us, so after a long standby the exit would start from the old state again. Parking the lines on ibias holds the gates near their running value for any length of standby, and it was taken instead.
 
 Gate error at the slow, cold, low-passive crossing (ss_cold_low_passives)
-   ``make crossed`` on commit f6afbdd read a gm-cell gate error of 1.28 mV when hold falls in the gm bench at ss_cold_low_passives, against the 1 mV of the gate rows, where the design of the previous CI run read 0.35 mV. The same bench read 0.34 mV with the standby parking of that design (vbn and vbp to vss, the vcmref trim of now), 1.28 mV with the CMFB's Cc back at 10 pF, and 0.39 mV at ss_cold (``signoff sim`` of the extra configuration, 2026-12-21). The rest of the bias lines on ibias (Standby exit from gates at vss) therefore causes it, probably through the lines' level during the supply ramp, which is not yet shown. It is not mended, and the whole filter has not run at that crossing.
+   ``make crossed`` on commit f6afbdd read a gm-cell gate error of 1.28 mV when hold falls in the gm bench at ss_cold_low_passives, against the 1 mV of the gate rows, where the design of the previous CI run read 0.35 mV. The same bench read 0.34 mV with the standby parking of that design (vbn and vbp to vss, the vcmref trim of now), 1.28 mV with the CMFB's Cc back at 10 pF, and 0.39 mV at ss_cold (``signoff sim`` of the extra configuration, 2026-12-21).
+
+   A copy of the gm bench with the bias nodes saved showed the cause. vbp rests on ibias in standby and during the supply ramp, 0.72 V at that crossing against its running value of 0.33 V, so the boost has to pull it down. The sink side of the vbp boost carries a fixed eight units of current, while the PMOS diodes that pulled vbp up from vss had a large Vsg to work with. The boost ended 372 ns after en rose, because the RC delay follows the low-corner resistor and capacitor, with vbp still 18 mV above its running value. The two running units then needed about 215 ns per e-fold, which left the PMOS gates 1.28 mV off when hold fell.
+
+   Sixteen units per vbp boost group instead of eight, and a boost delay resistor of 557k (l = 600) instead of 715k, fix it. A longer delay alone (l = 900, eight units) read 0.47 mV at the crossing but 0.78 mV at ff_hot_high_passives, where a longer boost leaves the lines less time to recover before hold falls, and sixteen units with the old delay read 0.86 mV there for the same reason. Figures of the gm bench (schematic, ``signoff sim`` of a copy of the run deck, 2026-12-21):
+
+   =====================  ======  ==============  =================
+   corner                 before  16 units, 557k  16 units, 715k
+   =====================  ======  ==============  =================
+   tt                     0.085   0.073           0.090
+   ss_cold                0.390   0.066           0.166
+   ff_cold                0.102   0.102           0.105
+   ss_hot                 0.268   0.137           0.276
+   ff_hot                 0.136   0.111           0.164
+   ss_cold_low_passives   1.279   0.299           0.015
+   ff_hot_low_supply      0.118   0.092           0.130
+   ff_hot_high_passives   0.421   0.362           0.858
+   =====================  ======  ==============  =================
+
+   The boost now ends 290 ns (ff_cold, ss_cold_low_passives) to 580 ns (ss_hot) after en rises. With the change, the whole filter at the crossing (startup bench of the extra configuration, extracted rotor, ``signoff sim`` of 2026-12-21) read a gate error of 0.20 mV, cm_error_mv 3.60 and a phase margin of 93.0 degrees. The step bench of that time (cold start, then standby) read at ss_cold a standby gate error of 0.114 mV and standby_cm_error_mv 3.22 (3.07 before), at ff_hot 0.106 mV and 3.93 mV (3.88 before), and at ff_hot_high_passives 0.358 mV and 3.29 mV. The startup bench read gate errors of 0.078 mV at ss_cold and 0.165 mV at ss_hot.
 
 Rotor, history and phase drivers
 --------------------------------
