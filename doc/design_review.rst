@@ -76,7 +76,7 @@ The plan was reviewed before design work by reading and hand calculation, with n
      - Enable from standby at ss_cold. If vbp rests near vdd in standby, the boosted mirror needs well over the 960 ns hold to pull it and the PMOS gates down, and the common mode fails at 2 us.
      - serious
      - In standby, vbp and vbn rest on ibias, which stays biased, with the PMOS diode and source switches off, and every gm-cell gate follows them through the closed bypass. The gates of the NMOS boost groups rest on ibias too. Parked at vss, as first built, the gates left each coupling capacitor with the whole input common mode, and the common mode 2 us after a standby exit read 9.79 mV at ss_cold in the CI run of 2026-12-21. It now reads 2.50 mV there (step bench through ``signoff sim``, extracted rotor, see the design failures, "Standby exit from gates at vss").
-     - ``step`` enters standby for 0.5 us after the first step and prints the gate error at the next hold fall and the common mode 2 us after the second enable (rows ``standby_gate_settling`` and ``standby_cm_settling``, every corner).
+     - ``step`` starts from the settled standby state (the operating point with en low, the sequencer in reset) and prints the gate error when hold falls and the common mode 2 us after en rises (rows ``standby_gate_settling`` and ``standby_cm_settling``, every corner). The vbp boost has sixteen units, so vbp comes down from its rest on ibias in time at slow, cold transistors with low-corner passives (``make crossed`` and the whole-filter start-up at ss_cold_low_passives, recorded in the README).
 
 Review of the first working filter
 ----------------------------------

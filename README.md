@@ -16,7 +16,7 @@ crlpf is a fourth-order charge-rotating discrete-time IIR low-pass filter on SKY
 
 The CMFB amplifier holds the mean of g and h1 at vcmref. The matrix switches leave charge on every Cr, which sets the histories apart from g by an amount that changes sign across the corners, and sensing h1 as well halves that offset at the outputs.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices in `cells/`, and the sequencer is synthesisable SystemVerilog in `rtl/`, run inside ngspice through d_cosim with Icarus. The rotating core, crlpf_rotor, is drawn by `layout/crlpf_rotor.py`, and every whole-filter bench simulates its extraction on both sides. The benches in `benches/` are plain ngspice decks with a Python post each, and the measurement code they share is in `python/crlpf_measure/`.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices in `cells/`, and the sequencer is synthesisable SystemVerilog in `rtl/`, run inside ngspice through d_cosim with Icarus. The rotating core, crlpf_rotor, is drawn by `layout/crlpf_rotor.py`, and every whole-filter bench simulates its extraction on both sides. The benches in `benches/` are plain ngspice decks with a Python post each. The step and rejection benches are Python scripts that run two such decks side by side, because the sequencer's d_cosim instance does not survive an ngspice reset. The measurement code they share is in `python/crlpf_measure/`.
 
 Pins
 ----
@@ -55,7 +55,7 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit f6
 | flow slack and violations | no negative slack, no violation | | | | open, the flow is not run |
 
 
-The project adds rows for the start-up sequence, the phase drivers and matching. The gate rows compare each transconductor gate, 20 ns after hold falls, with its bias line 900 ns after hold falls. The step bench enters standby for 0.5 us after its first step and then repeats the step.
+The project adds rows for the start-up sequence, the phase drivers and matching. The gate rows compare each transconductor gate, 20 ns after hold falls, with its bias line 900 ns after hold falls. The step bench starts from the settled standby state, the operating point with en low and the sequencer in reset, and applies its step 1.9 us after en rises, so its bandwidth, gain and power are those after a standby exit. At tt it also runs the same step after a cold start, from a supply ramp with every node at 0 V, and compares the two gains.
 
 | row | limit | tt | other corners or samples | status |
 |---|---|---|---|---|
@@ -137,14 +137,14 @@ The matrix compresses large signals at ss_cold, because its pfet_01v8 is off at 
 
 Two more benches of that configuration run through `signoff sim` at any corner. `matrix_offset` reads how far h1 settles above the common mode of g, with an integrator in place of the gm-cell and CMFB that holds the mean of g at vcm, and the phase driver power. `switch_charge` reads the step that one gate leaves on Cr as it opens from a stiff node, and the charge that its gates draw from the phase lines.
 
-`make crossed` runs each block's shortest bench once at three crossings of the specification's ranges: fast transistors at 85 C and 1.62 V (ff_hot_low_supply), slow transistors at -40 C and 1.62 V with low-corner passives (ss_cold_low_passives), and fast transistors at 85 C and 1.98 V with high-corner passives (ff_hot_high_passives). The gm bench carries the bias and CMFB blocks, and the rotor bench carries the history block. It ran on 2026-12-21 on the design of the CI run (commit f6afbdd), with the drawn rotor.
+`make crossed` runs each block's shortest bench once at three crossings of the specification's ranges: fast transistors at 85 C and 1.62 V (ff_hot_low_supply), slow transistors at -40 C and 1.62 V with low-corner passives (ss_cold_low_passives), and fast transistors at 85 C and 1.98 V with high-corner passives (ff_hot_high_passives). The gm bench carries the bias and CMFB blocks, and the rotor bench carries the history block. It ran on 2026-12-21 on commit da40cb0 (the design of the CI run below), with the drawn rotor.
 
 | bench | figure | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|
-| gm | HD3, 100 mVpp at 100 kHz | -76.0 dBc | -71.4 dBc | -75.9 dBc |
+| gm | HD3, 100 mVpp at 100 kHz | -76.0 dBc | -71.3 dBc | -75.8 dBc |
 | gm | transconductance at the pins | 0.964 mS | 0.944 mS | 0.993 mS |
 | gm | output common mode less vcm | -1.3 mV | -0.8 mV | -1.8 mV |
-| gm | gate error when hold falls | 0.12 mV | 1.28 mV | 0.41 mV |
+| gm | gate error when hold falls | 0.09 mV | 0.30 mV | 0.36 mV |
 | noise | input noise, 10 to 500 kHz (estimate) | 13.4 nV/rtHz | 11.1 nV/rtHz | 12.9 nV/rtHz |
 | phases | non-overlap gap | 173 to 174 ps | 280 to 283 ps | 124 to 125 ps |
 | phases | overlap | 0 | 0 | 0 |
@@ -152,7 +152,7 @@ Two more benches of that configuration run through `signoff sim` at any corner. 
 | rotor_cr | Cr spread | 0.011 % | 0.060 % | 0.009 % |
 | rotor_cr | effective CH/Cr | 25.46 | 26.09 | 27.19 |
 
-Every block works at the crossings, with no overlap and the phases in order, and the gap lies within its 100 to 300 ps budget at all three. The gm bench at ss_cold_low_passives, however, reads a gate error of 1.28 mV when hold falls, against the 1 mV of the gate rows, where it read 0.35 mV on the design of the previous CI run. Between the two runs the bias lines came to rest on ibias in standby, which also holds them near 0.75 V during the supply ramp, and the CMFB's Cc fell to 7.4 pF. The same bench at that crossing read 0.34 mV with the standby parking of the previous CI run and 1.28 mV with Cc back at 10 pF, and 0.39 mV at ss_cold (`signoff sim` of the extra configuration, 2026-12-21), so the rest on ibias causes the miss. It is not mended yet, the whole filter was not run at that crossing, and the miss is an open item (crossed_gate_error). CH/Cr moves with the MIM corner against the wiring, which does not follow it, by -3 % to +4 % around its value at tt.
+Every block works at the crossings, with no overlap and the phases in order, and the gap lies within its 100 to 300 ps budget at all three. On the design of the previous CI run (commit f6afbdd) the gm bench read a gate error of 1.28 mV at ss_cold_low_passives, because vbp rests on ibias in standby and during the supply ramp and the boost, shortest at low-corner passives, ended before vbp had come down. The vbp boost now has sixteen units instead of eight and a shorter delay (doc/failures.rst, Gate error at the slow, cold, low-passive crossing). The whole filter ran at that crossing too (`signoff sim` of the extra configuration, extracted rotor, 2026-12-21). The startup bench read a gate error of 0.20 mV, an output common mode 3.60 mV off 2 us after enable and a phase margin of 93.0 degrees (crossover 2.10 MHz), and the step bench read 522.6 kHz, 9.16 dB, a standby gate error of 0.04 mV and a common mode 3.97 mV off 2 us after a standby exit. CH/Cr moves with the MIM corner against the wiring, which does not follow it, by -3 % to +4 % around its value at tt.
 
 Simulator tolerances
 --------------------
