@@ -30,8 +30,8 @@ The plan was reviewed before design work by reading and hand calculation, with n
    * - 4
      - The rule that phase k rises once phase k-1 and its complement have fallen never holds, because ph(k-1)_b rises as phase k-1 ends. The ring stalls after phase 0 or overlaps.
      - fatal as written
-     - ph(k) rises, and ph(k)_b falls, only after ph(k-1) has fallen and ph(k-1)_b has risen past turn-off at the far-end gates, and only while every other phase is off.
-     - ``phases`` with both rotors and histories as the load, including a token reload and en falling mid-phase, prints the gap, any overlap and the edge skew of each phase, with the p level taken from the drawn matrix PMOS. Rows ``phase_overlap``, ``phase_gap_min`` and ``phase_gap_max`` at every corner; the gap reads 121 ps at ff_cold to 283 ps at ss_cold with the driver of 296 transistors (``signoff sim``, extracted core, 2026-12-21).
+     - ph(k) rises, and ph(k)_b falls, only after ph(k-1) has fallen past turn-off at the far-end gates, and only while the n line of every other phase is low. The driver of each phase lets its ph fall only after its ph_b has risen, so a low n line means that the p line is off as well.
+     - ``phases`` with both rotors and histories as the load, including a token reload and en falling mid-phase, prints the gap, any overlap and the edge skew of each phase, with the p level taken from the drawn matrix PMOS. Rows ``phase_overlap``, ``phase_gap_min`` and ``phase_gap_max`` at every corner; the gap reads 112 ps at ff_hot to 270 ps at ss_cold with the driver of 182 transistors (``signoff sim``, extracted core, 2026-12-21).
    * - 5
      - The 6 MHz tone at the output is about 0.35 mV. The step's tail leaks 7.5 mV into a DFT bin, and the tone lies below reltol times the signal.
      - serious (measurement)
@@ -120,7 +120,7 @@ The first working filter was read block by block, with its waveforms read at the
    * - R6
      - The whole CI took 15,000 CPU-seconds with about half of the benches, and each whole-filter run repeats the start-up.
      - serious (verification)
-     - Boost groups simulate as single instances, the step deck writes its vectors once, the phases deck runs at a 20 ps step, and the start-up bench's mismatch samples stop after the 2 us reading. A lean phase driver was tried and reverted, and the driver of 296 transistors replaced that of 308 (see the design failures). The CI run of 2026-12-21 on commit f6afbdd took 18,368 CPU-seconds and 44 minutes on 8 cores, so the 9,000 CPU-second target is not met.
+     - Boost groups simulate as single instances, the step deck writes its vectors once, the phases deck runs at a 20 ps step, and the start-up bench's mismatch samples stop after the 2 us reading. A lean phase driver was tried and reverted, the driver of 296 transistors replaced that of 308, and one of 182 transistors replaced that in turn (see the design failures, Lean phase driver). The CI run of 2026-12-21 on commit f6afbdd took 18,368 CPU-seconds and 44 minutes on 8 cores, so the 9,000 CPU-second target is not met.
      - CPU-seconds and wall time of the whole CI in the README, with where the CPU goes.
    * - R7
      - A model bench would repeat the whole-filter step at each corner only to compare bandwidth.

@@ -234,6 +234,39 @@ Third gap attempt taken (all corners)
 
    The startup bench on the same design (``signoff sim``, extracted balanced core, CMFB sensing g and h1, Cc of 7.4 pF, 2026-12-21) read an output common mode 2 us after enable of -0.22 mV at tt, -3.12 mV at ss_cold, -0.49 mV at ss_hot, -0.42 mV at ff_cold and +4.42 mV at ff_hot, with 93.1, 90.8, 104.1, 85.6 and 102.3 degrees of phase margin (crossover 1.72, 1.99, 1.18, 2.16 and 1.33 MHz) and a gate error of 0.17 mV or less at tt, ss_cold, ff_cold and ff_hot and 0.28 mV at ss_hot. The figures of the CI run are in the README.
 
+Lean phase driver (all corners)
+   The driver of the third attempt made up about half of the cost of every whole-filter transient. The first 1.3 us of the step deck at tt, from a settled standby state with the trapezoidal rule, took 82,750 Newton iterations and 21,820 time points with it, and 41,296 and 12,421 with ideal phase lines (profiling runs of the deck in ngspice, 2026-12-21). In the first of these runs 59 % of the accepted time points fall between 0.3 and 1.7 ns after each clock edge, where the driver's internal nodes switch one after another and ph_b of the phase going off rises over about 400 ps through its 30 um PMOS.
+
+   The driver taken has 29 transistors a phase, 182 with the hold buffers. One NAND5 of q and the off sensors of the next four phases, and one inverter after it, form rest_b and rest. They replace the on_b inverter and ok gate of each phase, the NAND3, NAND2 and NOR2 of the rest logic and the inverters for rest_b, rest_d and keep. The phase before is sensed on its n line alone, through its off inverter, because its own driver pulls ph down only after ph_b has risen. The ph pull-up gate is a NAND2 of off_prev and rest instead of a NAND3, and ph_b is pulled down by a stack of two nfet_01v8_lvt W = 30 on the same two signals, so both lines start from one event and the NOR2 that drove the ph_b pull-down is gone. The stack is sized so that the two lines cross their switch levels within 15 ps of each other at every corner. rest also drives the ph_b pull-up, which the stack releases on the same edge. Turn-off is unchanged (ph_b first, then ph through the drop NAND2 and inverter). The off inverter's PMOS is 24 um instead of 16 um, which brought the gap at ss_cold from 294 to 269 ps. The phases bench read (``signoff sim`` of 2026-12-21, extracted core):
+
+   =====================  ==============  =======  =====  =========================  ======================
+   corner                 gap             overlap  order  turn-off, turn-on skew     driver power
+   =====================  ==============  =======  =====  =========================  ======================
+   tt                     167 to 168 ps   0 ps     yes    -189, -0.5 ps              1.62 mW (1.73 mW)
+   ss_cold                268 to 270 ps   0 ps     yes    -384, -3.7 ps              1.23 mW (1.31 mW)
+   ss_hot                 241 to 242 ps   0 ps     yes    -284, +4.9 ps              1.31 mW (1.40 mW)
+   ff_cold                116 to 117 ps   0 ps     yes    -126, -0.8 ps              1.96 mW (2.09 mW)
+   ff_hot                 112 to 113 ps   0 ps     yes    -116, -5.4 ps              2.18 mW (2.33 mW)
+   ff_hot_low_supply      148 to 149 ps   0 ps     yes    -159, -14.7 ps             1.40 mW (1.50 mW)
+   ss_cold_low_passives   268 to 270 ps   0 ps     yes    -383, -3.7 ps              1.23 mW (1.31 mW)
+   ff_hot_high_passives   112 to 113 ps   0 ps     yes    -116, -5.4 ps              2.18 mW (2.33 mW)
+   =====================  ==============  =======  =====  =========================  ======================
+
+   The driver power of the third attempt is given in parentheses, from the entry above at the five corners and from runs of the same bench with that driver at the crossings. The turn-off skew grew from -367 to -384 ps at ss_cold and by 9 ps or less elsewhere. hold and hold_b follow hq by the same 137 to 149 ps and 201 to 225 ps at tt as before (phases, tt, both drivers).
+
+   On the 1.3 us step deck above, run side by side with a copy that keeps the driver of the third attempt (ngspice, 2026-12-21), the taken driver needed 73,589 Newton iterations against 82,750, 19,920 time points against 21,820 and 185 against 240 CPU-seconds. The phases bench at tt took 63.7 against 91.7 CPU-seconds (ngspice on the two netlists of ``signoff sim``, side by side). The cut of 11 % in iterations is well short of the 35 % that the 9,000 CPU-second target of the CI would need from the driver. The attempts below that drove the ph_b lines faster, or loaded the lines with wider stacks, raised the driver power above the 1.73 mW of the third attempt at tt.
+
+   With the taken driver, startup at ff_hot read an output common mode of +4.39 mV 2 us after enable, 101.5 degrees of phase margin and a gate error of 0.10 mV, against +4.42 mV, 102.3 degrees and 0.17 mV or less in the entry above. step at ff_hot read a common mode of 2.65 mV 2 us after a standby exit, 514.0 kHz, 9.75 dB and 3.80 mW, against 2.64 mV, 514.4 kHz, 9.75 dB and 3.95 mW with the driver of the third attempt (``signoff sim`` of both, 2026-12-21, extracted core).
+
+   Attempts not taken, all on the phases deck at tt (ngspice on the netlist of ``signoff sim`` with the driver swapped, extracted core) unless named otherwise, and on the 1.3 us step deck above:
+
+   - The NAND5 and one inverter in place of the rest logic, with the NAND3, the NOR2 for ph_b and the drop path kept (34 transistors a phase): gap 188 ps, 1.73 mW, skews -186 and +26 ps, 79,508 iterations and 21,433 time points. Removing internal nodes alone hardly moved the cost.
+   - The same with the ph_b pull-up at 60 and 80 um, to shorten its 400 ps rise: gap 204 and 198 ps, 2.03 and 2.22 mW.
+   - The same with a NAND2 in place of the NAND3: gap 172 ps, 1.67 mW, skews -182 and +28 ps, 77,317 iterations.
+   - Both pull-downs as stacks gated by the other line of the phase (ph for ph_b, ph_b for ph), with the NAND3: gap 234 ps, 72,443 iterations and 19,821 time points, but 1.87 mW from the line loads, and the p line turned on 69 ps after the n line.
+   - The ph pull-down as a stack on ph_b and rest_b, without the drop path: gap 246 ps and 1.86 mW, because ph followed the slow rise of ph_b.
+   - The taken design with stacks of W = 40 and the 16 um sensor: gap 169 ps, turn-on skew -16 ps. With W = 30 and the 16 um sensor the gap read 181 ps at tt and 293 to 295 ps at ss_cold (``signoff sim``), 7 ps inside the budget, and the step deck took 72,653 iterations. With W = 35 and the 24 um sensor it read 106 ps at ff_hot and 110 ps at ff_cold (``signoff sim``), too close to the 100 ps floor.
+
 Bandwidth raised by the balanced gate (tt, ff_hot)
    The switch capacitance of the balanced gate raised the effective Cr by 5.2 % at tt (rotor_cr, 1.683 to 1.770 pF), and the bandwidth to 529.2 kHz at tt and 539.4 kHz at ff_hot against the 550 kHz limit (see Balanced gate drawn). CH rose from 135 to 142 units, which brings CH/Cr back to about 26.3 at tt. The step bench then read 505.8 kHz at tt, 498.3 kHz at ss_hot and 515.6 kHz at ff_hot (``signoff sim``, extracted core, driver of the CI run, Cc of 10 pF, 2026-12-21).
 

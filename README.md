@@ -133,7 +133,7 @@ The drawn core carries the balanced gate: pfet_01v8_lvt W = 30 L = 0.35 in all 3
 | the same | step, ff_cold | 0.21 mV | 3.80 mV |
 | the same | step, ff_hot | | 3.71 mV |
 
-The matrix compresses large signals at ss_cold, because its pfet_01v8 is off at mid-rail there and the nfet_01v8_lvt turns off some 80 mV above it. The balanced gate meets the linearity target. With the CMFB of the time, sensing g alone, its output common mode lay 8.16 mV below mid-rail at ss_cold 2 us after enable and 14.86 mV below it 2 us after a standby exit, as the table shows. The CMFB now senses the mean of g and h1, CH has 142 units, standby rests the bias lines on ibias, and the phase driver has 296 transistors, and the figures of that design are those of the CI run under Results. The causes and the other attempts are in doc/failures.rst (Balanced matrix gate, Balanced gate drawn, Output common mode spread with the balanced gate).
+The matrix compresses large signals at ss_cold, because its pfet_01v8 is off at mid-rail there and the nfet_01v8_lvt turns off some 80 mV above it. The balanced gate meets the linearity target. With the CMFB of the time, sensing g alone, its output common mode lay 8.16 mV below mid-rail at ss_cold 2 us after enable and 14.86 mV below it 2 us after a standby exit, as the table shows. The CMFB now senses the mean of g and h1, CH has 142 units, standby rests the bias lines on ibias, and the phase driver had 296 transistors, and the figures of that design are those of the CI run under Results. The phase driver has since been replaced by one of 182 transistors, which switches both lines of a phase from the same event and costs less to simulate (see the design failures, Lean phase driver). The causes and the other attempts are in doc/failures.rst (Balanced matrix gate, Balanced gate drawn, Output common mode spread with the balanced gate).
 
 Two more benches of that configuration run through `signoff sim` at any corner. `matrix_offset` reads how far h1 settles above the common mode of g, with an integrator in place of the gm-cell and CMFB that holds the mean of g at vcm, and the phase driver power. `switch_charge` reads the step that one gate leaves on Cr as it opens from a stiff node, and the charge that its gates draw from the phase lines.
 
@@ -204,7 +204,7 @@ The CI run (`.ci/run` on a fresh clone of commit f6afbdd with an empty HOME, 202
 | startup | 6 samples at tt | 2.15 us | 2,439 |
 | reject (tt, tone and null, 3.61 us each), faults, block benches, noise, logic, pytest, installs and the rotor configuration | | | 3,307, the remainder |
 
-The same decks cost less alone than side by side. The step at tt read 124 CPU-seconds per simulated microsecond with a load average of 5 to 6 on the machine (`signoff sim`, the design of the CI run with the driver of 308 transistors and Cc of 10 pF), and 194 in the CI run, where eight ran at once. Against the previous CI run the rotor has 156 transistors a side instead of 144 and the balanced gate's larger switch capacitance, and the phase driver has 296 transistors instead of 308, with faster edges.
+The same decks cost less alone than side by side. The step at tt read 124 CPU-seconds per simulated microsecond with a load average of 5 to 6 on the machine (`signoff sim`, the design of the CI run with the driver of 308 transistors and Cc of 10 pF), and 194 in the CI run, where eight ran at once. Against the previous CI run the rotor has 156 transistors a side instead of 144 and the balanced gate's larger switch capacitance, and the phase driver had 296 transistors instead of 308, with faster edges. The phase driver of 182 transistors that replaced it since cut the first 1.3 us of the step deck at tt from 82,750 to 73,589 Newton iterations and from 240 to 185 CPU-seconds, side by side (ngspice, 2026-12-21, see the design failures, Lean phase driver).
 
 The mismatch samples of the start-up bench stop after the 2 us reading, because the loop-gain rows are judged at the corners alone. The step bench still simulates the 2 us start-up at each corner again, because the locked rows read the step and the start-up from two benches. The longest single run is the step at ff_cold. In the previous design every time point of it needed about 6.1 Newton iterations against 3.7 at tt, from the supply ramp on, while the phases bench (drivers, rotors and histories alone) needed 2.8 against 2.6 (runs of the first 0.25, 0.5, 0.8 and 1.2 us of the step deck at tt and ff_cold, 2026-12-21). The bias, transconductor and CMFB alone, with a 1.4 kOhm and 1.7 pF load to vcm on each output in place of the rotors, took 2.04 iterations per time point at both corners (a scratch deck at fixed 20 ps steps over the first 0.6 us, 2026-12-21), so the extra iterations appear only with the rotors and histories attached. In the CI run the step at ff_cold took 1.35 times the CPU of the step at tt, against 1.8 times in the previous one.
 
