@@ -75,10 +75,11 @@ def run(job, simulate=True):
                             "--corner", corner, "--samples", "0"],
                            cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner
-    # a deck bench prints into run.log and its post into post.log, a command bench into run.log alone
-    parts = ["run.log"]
-    if "post" in tomllib.loads((WORK / f"{name}.toml").read_text())["bench"][0]:
-        parts.append("post.log")
+    # a deck bench prints into run.log and its post into post.log, a command bench into command.log
+    if "command" in tomllib.loads((WORK / f"{name}.toml").read_text())["bench"][0]:
+        parts = ["command.log"]
+    else:
+        parts = ["run.log", "post.log"]
     text = ""
     for part in parts:
         if not (folder / part).is_file():
