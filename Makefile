@@ -17,13 +17,16 @@ picture: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/crlpf_rotor.gds doc/crlpf_rotor.png
 
 # the four whole-filter benches at typical, side by side
-table: rtl
+# signoff sim exits non-zero for any row it could not judge (model_agreement while the model is missing),
+# so the tables are printed first and the status after them
+table: rtl layout
 	@mkdir -p build
 	@pids=""; for bench in $(BENCHES); do \
 	    signoff sim signoff/crlpf.toml $$bench --corner tt --samples 0 > build/$$bench.tt.log 2>&1 & pids="$$pids $$!"; \
-	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
-	@head -n 2 build/signoff/crlpf.sim.step/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/crlpf.sim.$$bench/spec/table.md; done
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	head -n 2 build/signoff/crlpf.sim.step/spec/table.md; \
+	for bench in $(BENCHES); do tail -n +3 build/signoff/crlpf.sim.$$bench/spec/table.md || status=1; done; \
+	exit $$status
 
 pytest:
 	python3 -m pytest -q tests

@@ -106,7 +106,7 @@ The first working filter was read block by block, with its waveforms read at the
      - Device bypass moved the start-up figures by more than a tenth of their margin, in either direction.
      - serious
      - Every whole-filter deck runs without device bypass. ``make accuracy`` runs step and startup at tt and ff_hot at ngspice's default tolerances without bypass, and startup also at reltol 1e-4, and prints each figure's move against a tenth of its row's margin.
-     - ``make accuracy``, recorded in the README. ``tests/test_accuracy.py`` tests its comparison.
+     - ``make accuracy``, recorded in the README, where every figure held except ``gain_match_db`` (open item). ``tests/test_accuracy.py`` tests its comparison.
    * - R4
      - The phase margin was mapped from the damping of a second-order fit, which cannot see the crossover. Measured through the switching circuit, the loop had 32.6 degrees at tt.
      - serious
@@ -120,7 +120,7 @@ The first working filter was read block by block, with its waveforms read at the
    * - R6
      - The whole CI took 15,000 CPU-seconds with about half of the benches, and each whole-filter run repeats the start-up.
      - serious (verification)
-     - Boost groups simulate as single instances, the step deck writes its vectors once, the phases deck runs at a 20 ps step, and the start-up bench's mismatch samples stop after the 2 us reading. A lean phase driver was tried and reverted, the driver of 296 transistors replaced that of 308, and one of 182 transistors replaced that in turn (see the design failures, Lean phase driver). The CI run of 2026-12-21 on commit f6afbdd took 18,368 CPU-seconds and 44 minutes on 8 cores, so the 9,000 CPU-second target is not met.
+     - Boost groups simulate as single instances, the step deck writes its vectors once, the phases deck runs at a 20 ps step, and the start-up bench's mismatch samples stop after the 2 us reading. The step bench starts from the settled standby state, the operating point with en low, and simulates the cold start beside it only at tt for the gain match, so each corner's cold start is simulated once, in the startup bench. A lean phase driver was tried and reverted, the driver of 296 transistors replaced that of 308, and one of 182 transistors replaced that in turn (see the design failures, Lean phase driver). The CI run of 2026-12-21 on commit 192c334 took 10,722 CPU-seconds and 30.5 minutes on 8 cores, against 18,368 before, so the 9,000 CPU-second target is still not met.
      - CPU-seconds and wall time of the whole CI in the README, with where the CPU goes.
    * - R7
      - A model bench would repeat the whole-filter step at each corner only to compare bandwidth.

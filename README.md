@@ -36,20 +36,20 @@ After en rises, the ring starts on the second clock edge, and the start-up hold 
 Results
 -------
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit f6afbdd with an empty HOME on 2026-12-21 (the CI run), which ran `signoff run` on both configurations. The whole-filter benches simulate the extracted rotor core on both sides, and every other analog block as its schematic with estimated wire loads, with the sequencer in d_cosim. The start-up bench also ran on six fixed-seed mismatch samples at tt, each stopped after the 2 us reading. The noise figure is an estimate from .noise of the transconductor with its bias and CMFB, plus the kT/C of the reset, the g-side switch opening and the four sharing events computed event by event, because ngspice has no periodic noise analysis.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 192c334 with an empty HOME on 2026-12-21 (the CI run), which ran `signoff run` on both configurations. The whole-filter benches simulate the extracted rotor core on both sides, and every other analog block as its schematic with estimated wire loads, with the sequencer in d_cosim. The start-up bench also ran on six fixed-seed mismatch samples at tt, each stopped after the 2 us reading. The noise figure is an estimate from .noise of the transconductor with its bias and CMFB, plus the kT/C of the reset, the g-side switch opening and the four sharing events computed event by event, because ngspice has no periodic noise analysis.
 
 | row | limit | tt | other corners | source | status |
 |---|---|---|---|---|---|
 | step response fit residual (function) | at most 1 % | 0.055 % | 0.053 (ss_cold) to 0.056 % (ff_hot) | extracted core | met |
-| 3 dB bandwidth | 450 to 550 kHz | 503.8 kHz | 492.0 (ss_cold) to 514.3 kHz (ff_hot) | extracted core | met |
-| in-band gain | 6 to 12 dB | 8.76 dB | 7.66 (ss_hot) to 9.87 dB (ff_cold) | extracted core | met |
+| 3 dB bandwidth | 450 to 550 kHz | 503.3 kHz | 492.2 (ss_cold) to 514.0 kHz (ff_hot) | extracted core | met |
+| in-band gain | 6 to 12 dB | 8.76 dB | 7.64 (ss_hot) to 9.89 dB (ff_cold) | extracted core | met |
 | rejection at 6 MHz | at least 50 dB at tt | 55.8 dB | | extracted core | met |
 | input noise, 10 to 500 kHz (estimate) | at most 20 nV/rtHz | 12.09 nV/rtHz | 10.69 (ss_cold) to 13.38 nV/rtHz (ff_hot) | extracted core (Cr, CH), schematic gm-cell | met, and the 14 nV/rtHz stretch row too |
 | HD3, 100 mVpp at 100 kHz | at most -40 dBc | | | | open, the model is not built |
-| supply power | at most 3 mW at tt | 2.91 mW | | extracted core | met |
-| CMFB phase margin, from the loop gain | at least 55 degrees | 93.1 degrees (crossover 1.72 MHz) | 85.6 (ff_cold) to 104.1 degrees (ss_hot, crossover 1.18 MHz) | extracted core | met |
-| output common mode 2 us after enable | at most 10 mV | 0.22 mV (settled -0.95 mV) | 0.42 (ff_cold) to 4.42 mV (ff_hot) | extracted core | met |
-| the same, mismatch at tt | at most 10 mV | | 0.65 to 2.18 mV over six samples | extracted core | met |
+| supply power | at most 3 mW at tt | 2.81 mW | | extracted core | met |
+| CMFB phase margin, from the loop gain | at least 55 degrees | 90.8 degrees (crossover 1.76 MHz) | 86.7 (ff_cold) to 101.5 degrees (ff_hot) | extracted core | met |
+| output common mode 2 us after enable | at most 10 mV | 0.06 mV (settled -0.81 mV) | 0.22 (ff_cold) to 4.39 mV (ff_hot) | extracted core | met |
+| the same, mismatch at tt | at most 10 mV | | 0.11 to 2.74 mV over six samples | extracted core | met |
 | model bandwidth against transistors | at most 4 % | | | | open, the model is not built |
 | sequencer self-checking bench and reset test | no failure | 0 failures | | Icarus | met |
 | flow slack and violations | no negative slack, no violation | | | | open, the flow is not run |
@@ -59,26 +59,26 @@ The project adds rows for the start-up sequence, the phase drivers and matching.
 
 | row | limit | tt | other corners or samples | status |
 |---|---|---|---|---|
-| gate error when hold falls, cold start | at most 1 mV | 0.09 mV | 0.09 (ff_cold) to 0.28 mV (ss_hot) | met |
-| the same, mismatch at tt | at most 1 mV | | 0.08 to 0.30 mV over six samples | met |
-| gate error when hold falls, after standby | at most 1 mV | 0.09 mV | 0.09 (ff_cold) to 0.29 mV (ss_hot) | met |
-| output common mode 2 us after a standby exit | at most 10 mV | 0.70 mV | 0.56 (ff_cold) to 3.88 mV (ff_hot) | met |
-| step gain after standby against a cold start | at most 0.05 dB at tt | 0.001 dB | | met |
+| gate error when hold falls, cold start | at most 1 mV | 0.07 mV | 0.08 (ss_cold) to 0.17 mV (ss_hot) | met |
+| the same, mismatch at tt | at most 1 mV | | 0.004 to 0.33 mV over six samples | met |
+| gate error when hold falls, after standby | at most 1 mV | 0.06 mV | 0.09 (ff_cold) to 0.18 mV (ss_hot) | met |
+| output common mode 2 us after a standby exit | at most 10 mV | 2.10 mV | 0.13 (ff_cold) to 5.08 mV (ss_cold) | met |
+| step gain after standby against a cold start | at most 0.05 dB at tt | 0.003 dB | | met |
 | phase overlap at the switch gates | at most 0 ps | 0.0 ps | 0.0 ps at every corner | met |
-| non-overlap gap, design budget | 100 to 300 ps | 175 to 177 ps | 121 (ff_cold) to 283 ps (ss_cold) | met |
+| non-overlap gap, design budget | 100 to 300 ps | 167 to 168 ps | 112 (ff_hot) to 270 ps (ss_cold) | met |
 | phases in ring order | in order | in order | in order at every corner | met |
 | gm-cell offset between the sides, mismatch | at most 3 mV | | 0.01 to 0.65 mV over six samples | met |
-| gm-cell HD2 between the sides, mismatch | at most -46 dBc | | -91.7 to -79.3 dBc over six samples | met |
-| gm-cell gate error when hold falls, gm bench, mismatch | at most 1 mV | | 0.03 to 0.26 mV over six samples | met |
+| gm-cell HD2 between the sides, mismatch | at most -46 dBc | | -91.2 to -79.4 dBc over six samples | met |
+| gm-cell gate error when hold falls, gm bench, mismatch | at most 1 mV | | 0.03 to 0.20 mV over six samples | met |
 | spread of CH/Cr over one side, mismatch | at most 0.5 % | | 0.065 to 0.154 % over six samples | met |
 
-Supply power is 2.91 mW at tt from the transistors, with the sequencer in d_cosim, and the phase drivers take 1.73 mW of it (phases bench, both rotors). The sequencer adds about 0.25 mW by estimate, not simulated: 18 flip-flops at 0.041 pJ of clock energy each (sky130_fd_sc_hd__dfrtp_1 at tt, from the kit's Liberty) at 200 MHz is 0.15 mW, and the clock pins with an estimated 100 fF of clock wiring add about 0.1 mW.
+Supply power is 2.81 mW at tt from the transistors, with the sequencer in d_cosim, and the phase drivers take 1.62 mW of it (phases bench, both rotors). The sequencer adds about 0.25 mW by estimate, not simulated: 18 flip-flops at 0.041 pJ of clock energy each (sky130_fd_sc_hd__dfrtp_1 at tt, from the kit's Liberty) at 200 MHz is 0.15 mW, and the clock pins with an estimated 100 fF of clock wiring add about 0.1 mW.
 
-The CMFB's crossover lies between 1.18 MHz (ss_hot) and 2.16 MHz (ff_cold), because the mean it senses includes h1. At ss_hot the lowest loop-gain tone (1.11 MHz) reads 0.31 dB, so a design change that lowered the loop gain there by more would leave the row without a figure (see the design failures, "CMFB crossover near the lowest tone").
+The CMFB's crossover lies between 1.30 MHz (ss_hot) and 2.19 MHz (ff_cold), because the mean it senses includes h1. At ss_hot the lowest loop-gain tone (1.11 MHz) reads 0.90 dB, so a design change that lowered the loop gain there by more would leave the row without a figure (see the design failures, "CMFB crossover near the lowest tone").
 
 ### Changes since the previous CI run
 
-The previous CI run (commit 66645ba, 2026-12-21) had the matrix devices in the drawn core, the CMFB sensing g alone, CH of 135 units, vbn and vbp parked at vss in standby, and a phase driver of 308 transistors. Its phase gap read 607 ps at ss_cold, and the common mode 2 us after a standby exit 9.79 mV there. Each change is in doc/failures.rst with the runs that tested it: the balanced gate (Balanced gate drawn), the standby rest of the bias lines (Standby exit from gates at vss), the CMFB sensing h1 and Cc of 7.4 pF (Output common mode spread with the balanced gate, CMFB crossover near the lowest tone), CH of 142 units (Bandwidth raised by the balanced gate) and the phase driver (Non-overlap gap at ss_cold, driver attempts, and Third gap attempt taken).
+The previous CI run (commit f6afbdd, 2026-12-21) had eight units in each vbp boost group with a boost delay of 715k, a phase driver of 296 transistors, and a step bench that ran a cold start, a step, 0.5 us of standby and a second step in one transient of 7.46 us at every corner. The vbp boost now has sixteen units and a delay of 557k, which mends the gate error at ss_cold_low_passives (see Design runs outside CI). The phase driver has 182 transistors and switches both lines of a phase on from the same two inputs (doc/failures.rst, Lean phase driver). The step bench now starts from the settled standby state and runs the cold start beside it at tt alone. Its standby-exit figures are therefore those of a long standby, where the previous run's followed 0.5 us of standby, and the common mode 2 us after the exit reads 2.10 mV at tt against 0.70 mV before. Against the previous run, supply power fell from 2.91 to 2.81 mW, the phase margin at ss_hot from 104.1 to 101.4 degrees with the crossover up from 1.18 to 1.30 MHz, and the largest gate error at the corners from 0.28 to 0.17 mV.
 
 The list of open items, `signoff/pending`, gives every row and part that is not met or not built yet, each with its figure.
 
@@ -106,7 +106,7 @@ The extraction of that layout (the netlist of `signoff run signoff/crlpf_rotor.t
 Design runs outside CI
 ----------------------
 
-`make linearity` and `make crossed` run benches of `signoff/extra/crlpf_extra.toml`, a configuration that CI does not run, with the drawn rotor.
+`make linearity` and `make crossed` run benches of `signoff/extra/crlpf_extra.toml`, a configuration that CI does not run, with the drawn rotor. It also holds the whole-filter startup and step benches, for `signoff sim` at its crossings.
 
 `make linearity` judges the transmission-gate matrix at ss_cold, where it is weakest. `switch_levels` sweeps one gate's on-resistance from 0.5 to 1.1 V, and `matrix_step` drives both rotors and histories with the gm-cell's current for a 20 mV and a 150 mV differential input step and fits both responses. Even order cancels between the sides, and a gain change of 0.001 between the two amplitudes stands for about -91 dBc of HD3 at 100 mVpp. The target is a tenth of the gm-cell's own HD3 there, a gain change of 0.0087 dB.
 
@@ -137,7 +137,7 @@ The matrix compresses large signals at ss_cold, because its pfet_01v8 is off at 
 
 Two more benches of that configuration run through `signoff sim` at any corner. `matrix_offset` reads how far h1 settles above the common mode of g, with an integrator in place of the gm-cell and CMFB that holds the mean of g at vcm, and the phase driver power. `switch_charge` reads the step that one gate leaves on Cr as it opens from a stiff node, and the charge that its gates draw from the phase lines.
 
-`make crossed` runs each block's shortest bench once at three crossings of the specification's ranges: fast transistors at 85 C and 1.62 V (ff_hot_low_supply), slow transistors at -40 C and 1.62 V with low-corner passives (ss_cold_low_passives), and fast transistors at 85 C and 1.98 V with high-corner passives (ff_hot_high_passives). The gm bench carries the bias and CMFB blocks, and the rotor bench carries the history block. It ran on 2026-12-21 on commit da40cb0 (the design of the CI run below), with the drawn rotor.
+`make crossed` runs each block's shortest bench once at three crossings of the specification's ranges: fast transistors at 85 C and 1.62 V (ff_hot_low_supply), slow transistors at -40 C and 1.62 V with low-corner passives (ss_cold_low_passives), and fast transistors at 85 C and 1.98 V with high-corner passives (ff_hot_high_passives). The gm bench carries the bias and CMFB blocks, and the rotor bench carries the history block. It ran on 2026-12-21 on commit da40cb0, with the drawn rotor, and the phases bench ran again at the three crossings with the driver of 182 transistors (commit e74be2f, the design of the CI run).
 
 | bench | figure | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|
@@ -146,67 +146,61 @@ Two more benches of that configuration run through `signoff sim` at any corner. 
 | gm | output common mode less vcm | -1.3 mV | -0.8 mV | -1.8 mV |
 | gm | gate error when hold falls | 0.09 mV | 0.30 mV | 0.36 mV |
 | noise | input noise, 10 to 500 kHz (estimate) | 13.4 nV/rtHz | 11.1 nV/rtHz | 12.9 nV/rtHz |
-| phases | non-overlap gap | 173 to 174 ps | 280 to 283 ps | 124 to 125 ps |
+| phases | non-overlap gap | 148 to 149 ps | 268 to 270 ps | 112 to 113 ps |
 | phases | overlap | 0 | 0 | 0 |
-| phases | driver power, both rotors | 1.50 mW | 1.31 mW | 2.33 mW |
+| phases | driver power, both rotors | 1.40 mW | 1.23 mW | 2.18 mW |
 | rotor_cr | Cr spread | 0.011 % | 0.060 % | 0.009 % |
 | rotor_cr | effective CH/Cr | 25.46 | 26.09 | 27.19 |
 
-Every block works at the crossings, with no overlap and the phases in order, and the gap lies within its 100 to 300 ps budget at all three. On the design of the previous CI run (commit f6afbdd) the gm bench read a gate error of 1.28 mV at ss_cold_low_passives, because vbp rests on ibias in standby and during the supply ramp and the boost, shortest at low-corner passives, ended before vbp had come down. The vbp boost now has sixteen units instead of eight and a shorter delay (doc/failures.rst, Gate error at the slow, cold, low-passive crossing). The whole filter ran at that crossing too (`signoff sim` of the extra configuration, extracted rotor, 2026-12-21). The startup bench read a gate error of 0.20 mV, an output common mode 3.60 mV off 2 us after enable and a phase margin of 93.0 degrees (crossover 2.10 MHz), and the step bench read 522.6 kHz, 9.16 dB, a standby gate error of 0.04 mV and a common mode 3.97 mV off 2 us after a standby exit. CH/Cr moves with the MIM corner against the wiring, which does not follow it, by -3 % to +4 % around its value at tt.
+Every block works at the crossings, with no overlap and the phases in order, and the gap lies within its 100 to 300 ps budget at all three. On the design of the previous CI run (commit f6afbdd) the gm bench read a gate error of 1.28 mV at ss_cold_low_passives, because vbp rests on ibias in standby and during the supply ramp and the boost, shortest at low-corner passives, ended before vbp had come down. The vbp boost now has sixteen units instead of eight and a shorter delay (doc/failures.rst, Gate error at the slow, cold, low-passive crossing). The whole filter ran at that crossing too, with the driver of 296 transistors (`signoff sim` of the extra configuration, extracted rotor, 2026-12-21). The startup bench read a gate error of 0.20 mV, an output common mode 3.60 mV off 2 us after enable and a phase margin of 93.0 degrees (crossover 2.10 MHz), and the step bench read 522.6 kHz, 9.16 dB, a standby gate error of 0.04 mV and a common mode 3.97 mV off 2 us after a standby exit. CH/Cr moves with the MIM corner against the wiring, which does not follow it, by -3 % to +4 % around its value at tt.
 
 Simulator tolerances
 --------------------
 
-Every whole-filter deck runs at reltol = 2e-3, vntol = 10 uV, abstol = 0.1 nA and chgtol = 0.1 pC with KLU and without device bypass, because bypass moved the start-up figures by more than a tenth of their margin in either direction. `make accuracy` runs step and startup at tt and ff_hot at ngspice's default tolerances without bypass, and startup also at reltol 1e-4, and prints each judged figure's move against a tenth of its row's margin. It ran once, on 2026-12-20, on the design before the common-mode changes, with the schematic rotor and a leaner phase driver that was reverted afterwards. It was rerun in part on the design of the CI run, below.
+The step and start-up decks run at reltol = 2e-3, vntol = 10 uV, abstol = 0.1 nA and chgtol = 0.1 pC, and the rejection deck at the default reltol of 1e-3, each with KLU and without device bypass, because bypass moved the start-up figures by more than a tenth of their margin in either direction. `make accuracy` runs step and startup at tt and ff_hot at ngspice's default tolerances without bypass, and startup also at reltol 1e-4, and prints each judged figure's move against a tenth of its row's margin.
+
+It ran on 2026-12-21 on commit ba67c0e, the design of the CI run below except for the phase driver, which still had 296 transistors (six runs at once, extracted rotor):
 
 | bench | corner | figure | deck | move at default tolerances | move at reltol 1e-4 | a tenth of the margin |
 |---|---|---|---|---|---|---|
-| step | tt | fit_residual_pct | 0.06094 | +0.00012 | | 0.094 |
-| step | tt | bw_khz | 501.1 | +0.245 | | 4.89 |
-| step | tt | gain_db | 9.716 | +0.0167 | | 0.228 |
-| step | tt | power_mw | 1.371 | -0.003 | | 0.163 |
-| step | tt | standby_gate_error_mv | 0.1853 | -0.0009 | | 0.081 |
-| step | tt | standby_cm_error_mv | 3.267 | -0.166 | | 0.673 |
-| step | tt | gain_match_db | 0.002762 | +0.00438 | | 0.00472 |
-| step | ff_hot | bw_khz | 508.9 | +0.57 | | 4.11 |
-| step | ff_hot | gain_db | 10.78 | -0.024 | | 0.122 |
-| step | ff_hot | standby_gate_error_mv | 0.266 | -0.002 | | 0.073 |
-| startup | tt | pm_deg | 87.85 | -2.24 | -2.25 | 3.28 |
-| startup | tt | cm_error_mv | 3.105 | -0.155 | -0.145 | 0.69 |
-| startup | tt | gate_error_mv | 0.1843 | -0.0007 | -0.0008 | 0.082 |
-| startup | ff_hot | pm_deg | 88.56 | -2.53 | -2.55 | 3.36 |
-| startup | ff_hot | gate_error_mv | 0.2653 | -0.0012 | -0.0012 | 0.073 |
+| step | tt | fit_residual_pct | 0.05538 | +0.000007 | | 0.094 |
+| step | tt | bw_khz | 503.85 | +0.05 | | 4.61 |
+| step | tt | gain_db | 8.755 | +0.0008 | | 0.275 |
+| step | tt | power_mw | 2.914 | -0.0007 | | 0.0086 |
+| step | tt | standby_gate_error_mv | 0.0681 | -0.0002 | | 0.093 |
+| step | tt | standby_cm_error_mv | 2.257 | -0.052 | | 0.774 |
+| step | tt | gain_match_db | 0.00701 | -0.00520 | | 0.0043 |
+| step | ff_hot | fit_residual_pct | 0.05599 | -0.000004 | | 0.094 |
+| step | ff_hot | bw_khz | 514.4 | -0.04 | | 3.56 |
+| step | ff_hot | gain_db | 9.747 | +0.0029 | | 0.225 |
+| step | ff_hot | standby_gate_error_mv | 0.1093 | -0.0011 | | 0.089 |
+| step | ff_hot | standby_cm_error_mv | 2.641 | +0.081 | | 0.736 |
+| startup | tt | pm_deg | 92.97 | -0.56 | -0.56 | 3.80 |
+| startup | tt | cm_error_mv | 0.2545 | -0.052 | -0.052 | 0.975 |
+| startup | tt | gate_error_mv | 0.0700 | -0.0007 | -0.0008 | 0.093 |
+| startup | ff_hot | pm_deg | 102.1 | -0.44 | -0.54 | 4.71 |
+| startup | ff_hot | cm_error_mv | 4.403 | +0.078 | +0.084 | 0.560 |
+| startup | ff_hot | gate_error_mv | 0.1082 | -0.0027 | -0.0029 | 0.089 |
 
-Every move stays below a tenth of its row's margin, so the decks keep their tolerances. gain_match_db has the least room. The common-mode figures at ff_hot of that design (11.3 mV) had no margin to compare with and moved by +0.05 mV (default) and +0.10 mV (reltol 1e-4).
+Every figure moves by less than a tenth of its row's margin except gain_match_db, the difference between the step gain after a standby exit and after a cold start at tt, which moved by 0.0052 dB against 0.0043 dB. The gain after the standby exit moved by +0.0008 dB, and the gain after the cold start by -0.0080 dB. Two more runs of the cold-start deck at tt tightened one group of tolerances each. With reltol 1e-3 and the deck's absolute tolerances the cold-start gain read 8.7644 dB, and with reltol 2e-3 and ngspice's default absolute tolerances it read 8.7617 dB, against 8.7617 dB at the deck's tolerances and 8.7537 dB at the defaults (ngspice on copies of the accuracy run's deck, 2026-12-21). Both step decks at tt also ran once at reltol 1e-4 without bypass (ngspice on copies of the accuracy run's decks, 2026-12-21, 2,555 and 3,067 CPU-seconds). There both gains rose by about 0.02 dB, to 8.7829 dB after the cold start and 8.7739 dB after the standby exit, so gain_match_db read 0.0090 dB, a move of +0.0020 dB against the tenth of 0.0043 dB. At reltol 1e-4 the other step figures at tt moved by +0.019 dB (gain_db), -0.32 kHz (bw_khz), -0.0011 mW (power_mw), -0.0004 mV (standby_gate_error_mv) and -0.055 mV (standby_cm_error_mv), each within a tenth of its margin. The decks' tolerances therefore hold against reltol 1e-4, and gain_match_db misses only against the default tolerances, whose cold-start gain lies 0.029 dB below the reltol 1e-4 value. The miss is an open item (accuracy_gain_match), and these runs were not repeated with the driver of 182 transistors.
 
-`make accuracy` was started again on 2026-12-21 on the design of the CI run (commit f6afbdd), with all ten runs at once. Its runs at the decks' own tolerances read the same figures as the CI run. The startup runs at ngspice's default tolerances without bypass finished, and moved every figure by less than a tenth of its row's margin:
-
-| bench | corner | figure | deck | move at default tolerances | a tenth of the margin |
-|---|---|---|---|---|---|
-| startup | tt | cm_error_mv | 0.216 | -0.053 | 0.978 |
-| startup | tt | pm_deg | 93.06 | -0.47 | 3.81 |
-| startup | tt | gate_error_mv | 0.0857 | -0.0002 | 0.091 |
-| startup | ff_hot | cm_error_mv | 4.421 | +0.072 | 0.558 |
-| startup | ff_hot | pm_deg | 102.31 | -0.55 | 4.73 |
-| startup | ff_hot | gate_error_mv | 0.173 | -0.038 | 0.083 |
-
-The step runs at default tolerances and the startup runs at reltol 1e-4 had not finished after 48 minutes and were stopped, so those comparisons are not made on this design. The default-tolerance startup at ff_hot took 452 CPU-seconds per simulated microsecond, against 211 at the deck's tolerances with the same load.
+The step runs at default tolerances took 555 (tt) and 532 (ff_hot) CPU-seconds per simulated microsecond against 215 and 237 at the decks' tolerances, and the startup runs took 482 and 451 at the defaults and 849 and 880 at reltol 1e-4, against about 215, all with six runs at once. The comparisons of 2026-12-20 (the design before the common-mode changes, schematic rotor) and of the design of commit f6afbdd found every move below a tenth of its margin, with gain_match_db then moving by +0.0044 against 0.0047 dB.
 
 Simulation cost
 ---------------
 
-The CI run (`.ci/run` on a fresh clone of commit f6afbdd with an empty HOME, 2026-12-21) took 44 minutes of wall time and 18,368 CPU-seconds (18,271 user and 97 system) on 8 cores, with no other simulation on the machine, and ended SIGNOFF OPEN for crlpf and SIGNOFF PASS for crlpf_rotor. The previous CI run (commit 66645ba) took 47 minutes and 16,465 CPU-seconds, with one or two design simulations beside it. The 9,000 CPU-second target is not met. The cost is in the whole-filter transients:
+The CI run (`.ci/run` on a fresh clone of commit 192c334 with an empty HOME, 2026-12-21) took 30.5 minutes of wall time and 10,722 CPU-seconds (10,649 user and 73 system) on 8 cores, and ended SIGNOFF OPEN for crlpf and SIGNOFF PASS for crlpf_rotor. One design simulation (a single ngspice run at reltol 1e-4) ran beside it for most of that time. The previous CI run (commit f6afbdd) took 44 minutes and 18,368 CPU-seconds. The 9,000 CPU-second target is not met. The cost is in the whole-filter transients, whose CPU-seconds below are those that each ngspice process read for itself:
 
 | bench | runs | simulated per run | CPU-seconds |
 |---|---|---|---|
-| step | 5 corners | 7.46 us | 7,881 (1,950 at ff_cold, 1,406 to 1,583 at the others) |
-| startup | 5 corners | 4.55 us | 4,741 (838 at ff_hot to 1,135 at ff_cold) |
-| startup | 6 samples at tt | 2.15 us | 2,439 |
-| reject (tt, tone and null, 3.61 us each), faults, block benches, noise, logic, pytest, installs and the rotor configuration | | | 3,307, the remainder |
+| step | 5 corners from the settled standby state, and the cold start beside it at tt | 3.46 us, 3.55 us for the cold start | 3,359 (771 at ff_cold, 466 to 529 at the others, 597 for the cold start) |
+| startup | 5 corners | 4.55 us | 3,323 (619 at ff_hot and ss_hot to 793 at ff_cold) |
+| startup | 6 samples at tt | 2.15 us | 1,702 |
+| reject (tt, tone and null, 3.61 us each), faults, block benches, noise, logic, pytest, installs and the rotor configuration | | | 2,338, the remainder |
 
-The same decks cost less alone than side by side. The step at tt read 124 CPU-seconds per simulated microsecond with a load average of 5 to 6 on the machine (`signoff sim`, the design of the CI run with the driver of 308 transistors and Cc of 10 pF), and 194 in the CI run, where eight ran at once. Against the previous CI run the rotor has 156 transistors a side instead of 144 and the balanced gate's larger switch capacitance, and the phase driver had 296 transistors instead of 308, with faster edges. The phase driver of 182 transistors that replaced it since cut the first 1.3 us of the step deck at tt from 82,750 to 73,589 Newton iterations and from 240 to 185 CPU-seconds, side by side (ngspice, 2026-12-21, see the design failures, Lean phase driver).
+Two changes brought the cost down from 18,368 CPU-seconds. The step bench no longer simulates a cold start at every corner before its standby exit, because the operating point with en low is the settled standby state, and the transient starts from it. The cold start is simulated once per corner, in the startup bench, and once more beside the step at tt for the gain match. The phase driver has 182 transistors instead of 296, and the profiling runs that led to it showed the driver to be the largest share of each whole-filter transient. The first 1.3 us of the step deck at tt needed 82,750 Newton iterations and 21,820 time points with the driver of 296 transistors, 41,296 and 12,421 with ideal phase lines in its place, and 73,589 and 19,920 with the driver of 182 transistors (ngspice on copies of the deck, 2026-12-21; the ideal lines were a profiling run only). The whole-filter transients now run at 135 to 155 CPU-seconds per simulated microsecond, and at 223 (step) and 174 (startup) at ff_cold, against 190 to 210 in the previous CI run. The trapezoidal rule beat gear (154 against 179 CPU-seconds on the same 1.3 us), and a larger Newton iteration limit (itl4 of 20 and 50) changed neither the iterations nor the time points.
 
-The mismatch samples of the start-up bench stop after the 2 us reading, because the loop-gain rows are judged at the corners alone. The step bench still simulates the 2 us start-up at each corner again, because the locked rows read the step and the start-up from two benches. The longest single run is the step at ff_cold. In the previous design every time point of it needed about 6.1 Newton iterations against 3.7 at tt, from the supply ramp on, while the phases bench (drivers, rotors and histories alone) needed 2.8 against 2.6 (runs of the first 0.25, 0.5, 0.8 and 1.2 us of the step deck at tt and ff_cold, 2026-12-21). The bias, transconductor and CMFB alone, with a 1.4 kOhm and 1.7 pF load to vcm on each output in place of the rotors, took 2.04 iterations per time point at both corners (a scratch deck at fixed 20 ps steps over the first 0.6 us, 2026-12-21), so the extra iterations appear only with the rotors and histories attached. In the CI run the step at ff_cold took 1.35 times the CPU of the step at tt, against 1.8 times in the previous one.
+The remaining 1,722 CPU-seconds over the target are about a fifth of the whole-filter simulation, and none of the ways tried that keep every figure reaches them. The startup bench needs its 2.4 us of loop-gain tones at every corner, because series and shunt injection are both needed at the break point, and the six mismatch samples need their 2.15 us cold start each. Looser tolerances would cut the time points, but against the default tolerances the decks' own already move gain_match_db by more than a tenth of its margin (see Simulator tolerances). A driver with fewer internal edges per phase change, or one that keeps its edges together, is where the next saving would come from.
 
 Tools
 -----
@@ -218,7 +212,7 @@ Use
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer and runs the whole filter at typical (step, startup, reject and noise benches), then prints their figures |
+| `make` | builds the sequencer and the rotor layout, runs the whole filter at typical (step, startup, reject and noise benches) and prints their rows, and exits non-zero while a row has no figure (model_agreement, until the model exists) |
 | `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/` |
 | `make layout`, `make picture` | draws the rotor core into `build/layout/`, and its picture into `doc/` |
 | `make accuracy` | reruns step and startup at looser and tighter tolerances and prints the moves |
