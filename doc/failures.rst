@@ -254,7 +254,7 @@ Lean phase driver (all corners)
 
    The driver power of the third attempt is given in parentheses, from the entry above at the five corners and from runs of the same bench with that driver at the crossings. The turn-off skew grew from -367 to -384 ps at ss_cold and by 9 ps or less elsewhere. hold and hold_b follow hq by the same 137 to 149 ps and 201 to 225 ps at tt as before (phases, tt, both drivers).
 
-   On the 1.3 us step deck above, run side by side with a copy that keeps the driver of the third attempt (ngspice, 2026-12-21), the taken driver needed 73,589 Newton iterations against 82,750, 19,920 time points against 21,820 and 185 against 240 CPU-seconds. The phases bench at tt took 63.7 against 91.7 CPU-seconds (ngspice on the two netlists of ``signoff sim``, side by side). The cut of 11 % in iterations is well short of the 35 % that the 9,000 CPU-second target of the CI would need from the driver. The attempts below that drove the ph_b lines faster, or loaded the lines with wider stacks, raised the driver power above the 1.73 mW of the third attempt at tt.
+   On the 1.3 us step deck above, run side by side with a copy that keeps the driver of the third attempt (ngspice, 2026-12-21), the taken driver needed 73,589 Newton iterations against 82,750, 19,920 time points against 21,820 and 185 against 240 CPU-seconds. The phases bench at tt took 63.7 against 91.7 CPU-seconds (ngspice on the two netlists of ``signoff sim``, side by side). The cut of 11 % in iterations is well short of the 35 % that had been estimated as the driver's share of the way to the 9,000 CPU-second target of the CI. The CI run that followed (commit 192c334) took 10,722 CPU-seconds. The attempts below that drove the ph_b lines faster, or loaded the lines with wider stacks, raised the driver power above the 1.73 mW of the third attempt at tt.
 
    With the taken driver, startup at ff_hot read an output common mode of +4.39 mV 2 us after enable, 101.5 degrees of phase margin and a gate error of 0.10 mV, against +4.42 mV, 102.3 degrees and 0.17 mV or less in the entry above. step at ff_hot read a common mode of 2.65 mV 2 us after a standby exit, 514.0 kHz, 9.75 dB and 3.80 mW, against 2.64 mV, 514.4 kHz, 9.75 dB and 3.95 mW with the driver of the third attempt (``signoff sim`` of both, 2026-12-21, extracted core).
 
