@@ -65,7 +65,7 @@ def prepare(config, bench, variant, corner):
 
 
 def run(job, simulate=True):
-    name, bench, corner = job
+    name, bench, corner, command = job
     log = WORK / f"{name}.log"
     if simulate:
         # signoff sim exits non-zero for a missed or unmeasured row as well, so a
@@ -76,7 +76,7 @@ def run(job, simulate=True):
                            cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner
     # a deck bench prints into run.log and its post into post.log, a command bench into command.log
-    if "command" in tomllib.loads((WORK / f"{name}.toml").read_text())["bench"][0]:
+    if command:
         parts = ["command.log"]
     else:
         parts = ["run.log", "post.log"]
@@ -101,7 +101,8 @@ def main(simulate=True):
         for corner in CORNERS:
             for variant in variants:
                 name = prepare(config, benches[bench_name], variant, corner)
-                jobs.append(((bench_name, corner, variant), (name, bench_name, corner)))
+                jobs.append(((bench_name, corner, variant),
+                             (name, bench_name, corner, "command" in benches[bench_name])))
 
     # longest runs first, the step at the deck's tolerances early as the speed reference
     order = [("startup", "tt", "fine"), ("step", "tt", "deck"), ("startup", "ff_hot", "fine"),
