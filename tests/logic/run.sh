@@ -7,8 +7,9 @@ out=$root/build/rtl/tests
 mkdir -p "$out"
 
 total=0
-for bench in crlpf_logic_tb crlpf_logic_reset_tb; do
-    iverilog -g2012 -Wall -o "$out/$bench.vvp" -s "$bench" "$root/rtl/crlpf_logic.sv" "$here/$bench.sv"
+for bench in crlpf_logic_tb crlpf_logic_reset_tb crlpf_model_tb; do
+    iverilog -g2012 -Wall -o "$out/$bench.vvp" -s "$bench" \
+        "$root/rtl/crlpf_logic.sv" "$root/rtl/crlpf_model.sv" "$here/$bench.sv"
     vvp -n "$out/$bench.vvp" | tee "$out/$bench.log"
     count=$(sed -n "s/^$bench: checks=[0-9]* failed=\([0-9]*\)$/\1/p" "$out/$bench.log")
     if [ -z "$count" ]; then
