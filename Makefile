@@ -3,7 +3,7 @@ BENCHES := step startup reject noise
 
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout picture table test pytest signoff linearity crossed
+.PHONY: all rtl layout picture table test pytest signoff linearity crossed tone
 
 all: table
 
@@ -59,3 +59,7 @@ crossed: rtl layout
 	        > build/crossed.$$bench.$$corner.log 2>&1; \
 	    echo "$$bench $$corner exit $$?"; \
 	done; done
+
+# the whole filter's distortion at 100 kHz, beside the model's
+tone: rtl layout
+	signoff sim $(EXTRA) tone --corner tt --samples 0 --out build/signoff/extra.tone.tt
