@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from . import cmfb, reject, stages
+from . import blocks, cmfb, reject, stages
 from .rawfile import read_raw, vector
 from .stages import MeasurementError
 
@@ -184,3 +184,28 @@ def printed(log_path, name):
     if not found:
         raise MeasurementError(f"{log_path}: the deck printed no {name}")
     return float(found[-1])
+
+
+def tone_distortion(data, vdd, frequency, start, stop):
+    """Gain, HD2 and HD3 of the output at the phase ends from start to stop, whole periods."""
+    time = vector(data, "time")
+    edges = _phase_ends(data, vdd)
+    ends = edges[(edges >= start) & (edges < stop)]
+    expected = round((stop - start) / stages.PHASE_SECONDS)
+    periods = (stop - start) * frequency
+    if len(ends) != expected or abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasurementError(f"{len(ends)} phase ends from {start:.4g} to {stop:.4g} s, not whole periods")
+    output = stages.sample(time, _differential(data, "v(outp)", "v(outn)"), ends)
+    source = stages.sample(time, _differential(data, "v(inp)", "v(inn)"), ends)
+    amplitudes, residual = blocks.harmonic_fit(ends, output, frequency)
+    tone_in, _ = blocks.harmonic_fit(ends, source, frequency, harmonics=1)
+    if amplitudes[0] <= 0 or tone_in[0] <= 0:
+        raise MeasurementError("the tone is not in the output")
+    return {
+        "tone_in_mv": 1e3 * tone_in[0],
+        "tone_out_mv": 1e3 * amplitudes[0],
+        "tone_gain_db": 20 * np.log10(amplitudes[0] / tone_in[0]),
+        "hd2_dbc": 20 * np.log10(amplitudes[1] / amplitudes[0]),
+        "hd3_dbc": 20 * np.log10(amplitudes[2] / amplitudes[0]),
+        "fit_residual_uv": 1e6 * residual,
+    }
