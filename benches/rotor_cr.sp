@@ -75,9 +75,18 @@ xhistory vdd vss h1 h2 h3 h4 vcm hold hold_b crlpf_history
 .save v(g) i(vmg) v(h1) v(h2) v(h3) v(h4) i(vmh1) i(vmh2) i(vmh3) i(vmh4)
 .control
 set num_threads=1
+* processor time of this ngspice process, in /proc ticks of 10 ms
+set self = ( `exec cat /proc/self/stat` )
+set usage = ( `cat /proc/$self[4]/stat` )
+let cpu_start = $usage[14] + $usage[15]
+
 tran 10p 146n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata rotor_cr.txt v(g) i(vmg) v(h1) i(vmh1) v(h2) i(vmh2) v(h3) i(vmh3) v(h4) i(vmh4)
+
+set usage = ( `cat /proc/$self[4]/stat` )
+let cpu_s = ($usage[14] + $usage[15] - cpu_start) / 100
+echo "cpu_s = $&cpu_s"
 .endc
 .end

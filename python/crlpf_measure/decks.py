@@ -15,16 +15,27 @@ ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "build" / "rtl" / "crlpf_logic.vvp"
 
 
-def inline(path):
-    """The deck with every $ROOT include pulled in, as signoff prepares a deck."""
+def inline(path, provided=()):
+    """The deck with every $ROOT include pulled in, as signoff prepares a deck.
+
+    An include of cells/NAME.spice is dropped when NAME is in provided, because
+    the run's netlist already holds that block.
+    """
     lines = []
     for line in Path(path).read_text().splitlines():
         match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, flags=re.I)
+        if match and Path(match.group(1)).parent.name == "cells" and Path(match.group(1)).stem in provided:
+            continue
         if match:
-            lines.extend(inline(ROOT / match.group(1)))
+            lines.extend(inline(ROOT / match.group(1), provided))
         else:
             lines.append(line.replace("$ROOT", str(ROOT)))
     return lines
+
+
+def netlist_blocks(path):
+    """Names of the subcircuits that a netlist defines."""
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(path).read_text(), flags=re.I | re.M))
 
 
 def write(deck, folder, replace=(), tolerances=None):
@@ -33,10 +44,11 @@ def write(deck, folder, replace=(), tolerances=None):
     replace holds (pattern, text) pairs applied to each line, and tolerances
     names a variant of accuracy.VARIANTS for the tolerance comparison.
     """
-    if not DESIGN.exists():
-        raise SystemExit(f"{DESIGN} is missing: run make -C rtl")
     folder.mkdir(parents=True, exist_ok=True)
-    body = inline(deck)
+    body = inline(deck, netlist_blocks(os.environ["SIGNOFF_NETLIST"]))
+    cosim = any(f'"{DESIGN}"' in line for line in body)
+    if cosim and not DESIGN.exists():
+        raise SystemExit(f"{DESIGN} is missing: run make -C rtl")
     title, body = body[0], body[1:]
     # ngspice lowers the case of sim_args, so the design is reached through a lower-case link
     body = [line.replace(f'"{DESIGN}"', '"./logic.vvp"') for line in body]
@@ -50,7 +62,8 @@ def write(deck, folder, replace=(), tolerances=None):
     link = folder / "logic.vvp"
     if link.is_symlink() or link.exists():
         link.unlink()
-    link.symlink_to(DESIGN)
+    if cosim:
+        link.symlink_to(DESIGN)
     path = folder / Path(deck).name
     path.write_text(text)
     return path
