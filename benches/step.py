@@ -5,7 +5,9 @@ every corner: stage fit, gain, bandwidth and supply power of the step, the
 gate error when hold falls and the output common mode 2 us after the enable.
 At the corners given by --cold-start-at, the cold-start run (step_cold.sp)
 runs beside it from a supply ramp with every node at 0 V, and the bench
-prints how far its gain lies from the gain after the standby exit.
+prints how far its gain lies from the gain after the standby exit. The model's
+block runs go beside the standby run, and the bench prints the model's
+bandwidth against the step's.
 
 --tolerances VARIANT replaces the decks' tolerances with a variant of the
 accuracy comparison (make accuracy).
@@ -18,7 +20,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from crlpf_measure import decks, posts  # noqa: E402
+from crlpf_measure import decks, model, posts  # noqa: E402
 from crlpf_measure.accuracy import VARIANTS  # noqa: E402
 from crlpf_measure.bench import GATE_BIAS, RECORD, STAGE_NODES  # noqa: E402
 from crlpf_measure.rawfile import read_raw  # noqa: E402
@@ -44,7 +46,7 @@ def main():
     runs = [decks.write(STANDBY_DECK, folder / "standby", tolerances=args.tolerances)]
     if cold:
         runs.append(decks.write(COLD_DECK, folder / "cold", tolerances=args.tolerances))
-    decks.run(runs, MINUTES)
+    decks.run(runs + model.write_decks(folder / "model"), MINUTES)
 
     data = read_raw(folder / "standby" / "step.raw")
     figures = posts.step_from_data(data, vdd, STANDBY_STEP, RECORD, STAGE_NODES)
@@ -60,6 +62,8 @@ def main():
     print(f"standby_gate_error_mv = {1e3 * gate_error:.4g}")
     print(f"standby_cm_error_mv = {1e3 * abs(offset):.4g}")
     print(f"cpu_s_per_us = {posts.printed(folder / 'standby' / 'run.log', 'cpu_s') / STANDBY_US:.4g}")
+    for line in model.agreement(folder / "model", figures["bw_khz"]):
+        print(line)
     if cold:
         after_ramp = posts.step(folder / "cold" / "step.raw", vdd, COLD_STEP, RECORD, STAGE_NODES)
         print(f"gain_cold_db = {after_ramp['gain_db']:.6g}")

@@ -95,7 +95,7 @@ def hd3_dbc(output):
 def phase_charges(time, current, count, phase=PHASE):
     """Charge of each phase from the start of the record, trapezoidal."""
     boundaries = np.arange(count + 1) * phase
-    if time[0] > boundaries[0] or time[-1] < boundaries[-1]:
+    if time[0] > boundaries[0] + 1e-12 or time[-1] < boundaries[-1] - 1e-12:
         raise MeasurementError(f"the record does not cover {count} phases")
     running = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
     return np.diff(np.interp(boundaries, time, running))
@@ -285,3 +285,11 @@ def report(folder, figures, results):
     ]
     lines += [f"{name}_cpu_s = {value:.4g}" for name, value in cpu_seconds(folder).items()]
     return lines
+
+
+def agreement(folder, bw_khz):
+    """Report lines of the model run beside a transistor step, and its bandwidth error."""
+    figures = block_figures(folder)
+    results = model_figures(Path(folder) / "icarus", figures)
+    error = 100 * abs(results["model_bw_khz"] - bw_khz) / bw_khz
+    return report(folder, figures, results) + [f"model_bw_error_pct = {error:.4g}"]
