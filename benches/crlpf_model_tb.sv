@@ -7,7 +7,8 @@ module crlpf_model_tb #(
     parameter real CH2 = 46.6e-12,
     parameter real CH3 = 46.6e-12,
     parameter real CH4 = 46.6e-12,
-    parameter real K3  = 0.0
+    parameter real K3  = 0.0,
+    parameter real CRS = CR
 );
 
     logic [5:0] q;
@@ -22,7 +23,7 @@ module crlpf_model_tb #(
     string stimulus_path;
     string record_path;
 
-    crlpf_model #(.GM(GM), .CR(CR), .CH1(CH1), .CH2(CH2), .CH3(CH3), .CH4(CH4), .K3(K3)) model (
+    crlpf_model #(.GM(GM), .CR(CR), .CH1(CH1), .CH2(CH2), .CH3(CH3), .CH4(CH4), .K3(K3), .CRS(CRS)) model (
         .q(q), .vin(vin), .g(g), .h1(h1), .h2(h2), .h3(h3), .h4(h4));
 
     // one line a phase: the ring value and vin, and one line of outputs back

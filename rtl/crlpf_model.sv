@@ -8,7 +8,10 @@ module crlpf_model #(
     parameter real CH3 = 46.6e-12,
     parameter real CH4 = 46.6e-12,
     parameter real K3  = 0.0,
-    parameter real TI  = 5e-9
+    parameter real TI  = 5e-9,
+    // Cr as it leaves a history capacitor, which the switch's channel charge
+    // sets apart from the Cr seen from g while it integrates
+    parameter real CRS = CR
 ) (
     input  logic [5:0] q,
     input  real        vin,
@@ -91,8 +94,8 @@ module crlpf_model #(
                 if (position == 0)
                     cr[j] = mean * TI / CR;
                 else if (position <= 4) begin
-                    history[position] = (ch[position] * history[position] + CR * cr[j])
-                                        / (ch[position] + CR);
+                    history[position] = (ch[position] * history[position] + CRS * cr[j])
+                                        / (ch[position] + CRS);
                     cr[j] = history[position];
                 end else
                     cr[j] = 0.0;

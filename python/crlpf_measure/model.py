@@ -19,6 +19,7 @@ from .stages import MeasurementError
 ROOT = Path(__file__).resolve().parents[2]
 GM_DECK = ROOT / "benches" / "model_gm.sp"
 ROTOR_DECK = ROOT / "benches" / "rotor_cr.sp"
+SHARE_DECK = ROOT / "benches" / "model_share.sp"
 MODEL = ROOT / "rtl" / "crlpf_model.sv"
 TESTBENCH = ROOT / "benches" / "crlpf_model_tb.sv"
 
@@ -34,6 +35,11 @@ MINUTES = 10
 TONE_PHASES = 2000
 SAMPLE_LEAD = 0.2e-9
 
+# instants of the share deck: slot s runs phase s from FIRST_SLOT + s PHASE
+FIRST_SLOT = 20e-9
+SHARE_SLOTS = 6
+SMALLEST_DIFFERENCE = 2e-3
+
 # the rotor_cr deck at the model's accuracy, about a tenth of its own cost
 ROTOR_ACCURACY = [
     (r"reltol=1e-5 abstol=1e-14 vntol=1e-8", "reltol=1e-4 abstol=1e-13 vntol=1e-7"),
@@ -44,7 +50,8 @@ ROTOR_ACCURACY = [
 def write_decks(folder):
     """The block decks of the model, each in its own folder under folder."""
     return [decks.write(GM_DECK, Path(folder) / "gm"),
-            decks.write(ROTOR_DECK, Path(folder) / "rotor", ROTOR_ACCURACY)]
+            decks.write(ROTOR_DECK, Path(folder) / "rotor", ROTOR_ACCURACY),
+            decks.write(SHARE_DECK, Path(folder) / "share")]
 
 
 # harmonics
@@ -153,11 +160,59 @@ def rotor_figures(table):
     }
 
 
+def sharing_events(table, first=FIRST_SLOT, slots=SHARE_SLOTS, phase=PHASE):
+    """(history, arriving Cr, history before, history after) of every sharing event.
+
+    Voltages are differential and read in the gaps between phases: the Cr
+    before it arrives, the history before and after the phase.
+    """
+    time = blocks.column(table, "time")
+
+    def differential(name, instant):
+        plus = blocks.column(table, f"v({name.format(side='p')})")
+        minus = blocks.column(table, f"v({name.format(side='n')})")
+        return float(stages.sample(time, plus - minus, np.array([instant]))[0])
+
+    events = []
+    for slot in range(slots):
+        before, after = first + slot * phase, first + (slot + 1) * phase
+        for k in range(1, 5):
+            cr = (slot - k) % 6
+            events.append((k, differential(f"xrotor{{side}}.cr{cr}", before),
+                           differential(f"h{k}{{side}}", before), differential(f"h{k}{{side}}", after)))
+    return events
+
+
+def sharing_capacitances(events, history):
+    """Cr as it leaves a history (crs) and as it arrives (cr_node), from the charge of each event.
+
+    Each event moves CH (h before - h after) = crs h after - cr_node c, where
+    c is the Cr's own voltage as it arrives. The two differ by the channel
+    charge that the switch leaves on the Cr as it opens.
+    """
+    if len(events) < 4:
+        raise MeasurementError(f"{len(events)} sharing events are too few")
+    moved = np.array([history[k - 1] * (before - after) for k, _, before, after in events])
+    design = np.array([[after, -arriving] for _, arriving, _, after in events])
+    if np.min(np.abs(design[:, 0])) < SMALLEST_DIFFERENCE:
+        raise MeasurementError("a history is left too close to the common mode to read its event")
+    if np.linalg.matrix_rank(design, tol=SMALLEST_DIFFERENCE) < 2:
+        raise MeasurementError("the events do not tell the two capacitances apart")
+    (leaving, arriving), *_ = np.linalg.lstsq(design, moved, rcond=None)
+    residual = float(np.sqrt(np.mean((moved - design @ np.array([leaving, arriving])) ** 2)))
+    if leaving <= 0 or arriving <= 0 or residual > 0.01 * np.sqrt(np.mean(moved ** 2)):
+        raise MeasurementError(f"the events do not follow one Cr: {leaving * 1e12:.4g} and "
+                               f"{arriving * 1e12:.4g} pF, {residual:.3g} C rms off")
+    return float(leaving), float(arriving)
+
+
 def block_figures(folder):
     folder = Path(folder)
     gm = gm_figures(blocks.read_table(folder / "gm" / "model_gm.txt", min_rows=TONE_PHASES))
     rotor = rotor_figures(blocks.read_table(folder / "rotor" / "rotor_cr.txt", min_rows=1000))
-    return {**gm, **rotor}
+    events = sharing_events(blocks.read_table(folder / "share" / "model_share.txt", min_rows=500))
+    leaving, arriving = sharing_capacitances(events, rotor["ch"])
+    return {**gm, **rotor, "crs": leaving, "cr_node": arriving}
 
 
 def parameters(figures):
@@ -170,6 +225,7 @@ def parameters(figures):
         "CH3": figures["ch"][2],
         "CH4": figures["ch"][3],
         "K3": figures["k3"],
+        "CRS": figures["crs"],
     }
 
 
@@ -263,7 +319,7 @@ def model_figures(folder, figures):
 def cpu_seconds(folder):
     """Processor seconds that each block deck printed, by deck."""
     from .posts import printed
-    return {name: printed(Path(folder) / name / "run.log", "cpu_s") for name in ("gm", "rotor")}
+    return {name: printed(Path(folder) / name / "run.log", "cpu_s") for name in ("gm", "rotor", "share")}
 
 
 def report(folder, figures, results):
@@ -274,6 +330,8 @@ def report(folder, figures, results):
         f"k3 = {figures['k3']:.5g}",
         f"gm_tone_in_mv = {figures['tone_in_mv']:.5g}",
         f"cr_pf = {figures['cr'] * 1e12:.5g}",
+        f"crs_pf = {figures['crs'] * 1e12:.5g}",
+        f"cr_node_pf = {figures['cr_node'] * 1e12:.5g}",
     ]
     lines += [f"ch{k}_pf = {value * 1e12:.5g}" for k, value in enumerate(figures["ch"], 1)]
     for k, pole in enumerate(results["model_poles"], 1):
