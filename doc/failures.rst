@@ -332,3 +332,18 @@ Bench run cut at 30 minutes
 
 Gate error read on the hold edge (tt)
    The first start-up post read each gm-cell gate against its bias at the instant hold crosses vdd/2 and found 2.05 mV. That instant catches the feedthrough of the hold edge and the 70 mV dip of vbn when the boost turns off, both of which pass. The post now reads each gate 20 ns after the fall, when the gate is isolated, against its bias line 900 ns after the fall, which is the error that RB must remove later (0.18 mV).
+
+Real-number model
+-----------------
+
+Model bandwidth high with the Cr seen from g (tt, ff_hot)
+   With the effective Cr of rotor_cr in every sharing event, the model read 516.2 kHz at tt, 490.3 kHz at ss_cold and 533.2 kHz at ff_hot, 2.6 % above, 0.4 % below and 3.7 % above the step of the extracted core. rotor_cr reads the Cr from g with the g gate conducting, so its channel counts in full, while a Cr that leaves a history capacitor keeps only part of the channel charge of the gate that opens. The share block run reads the Cr as it leaves a history from the charge of 24 sharing events on both sides, 1.721 pF at tt against 1.770 pF from g (1.866 against 1.900 pF at ss_cold, 1.560 against 1.606 pF at ff_hot), and the model's stages now share with it. The model then read 502.1, 481.7 and 518.5 kHz.
+
+gm block run too slow (tt)
+   The first gm-cell block run, at reltol 1e-4 with a 50 ps step limit, took 1,005 CPU-seconds for 10.5 us. At reltol 1e-3 with trtol 50 and no step limit within a phase it takes about 80, and the Cr readings move by less than 0.05 % over the first 1.5 us. HD3 read -75.1 dBc, against -76.1 dBc in the run at reltol 1e-4, whose g node carried four off gates where the deck now has their estimated capacitance. At reltol 2e-3 HD3 read -90.1 dBc with the sign of the cubic term turned, so the deck stays at 1e-3.
+
+Smooth phase edges misread the Cr (tt)
+   Phases made by a behavioural source as a steep sigmoid of a sine, without breakpoints, cut the time points by more than half, but the Cr readings at the end of integration moved by up to 18 % against the pulse sources. The deck keeps pulse sources through 200 Ohm.
+
+Faults that the common-mode loop absorbed (tt, ss_cold)
+   Four slips in the gm-cell left HD3 below -40 dBc because the trim of the CMFB took up most of the change, and the Cr is reset every phase, so g stays clear of the rails: both PMOS gate resistors on vbn (HD3 -85.5 dBc at tt, -67.4 dBc at ss_cold), both NMOS gate resistors on vbp (-57.1 and -75.4 dBc), the NMOS ten times too wide (-45.9 dBc at tt, -49.1 at ss_cold, -46.4 at ff_hot) and the NMOS at L = 0.35 um (-66.0 and -51.6 dBc). The trim can only add PMOS current, so the PMOS drawn ten times too wide outruns it, each Cr ends its phase within 50 mV of vdd, and HD3 reads -36.4 dBc at tt and -27.8 dBc at ss_cold. That slip is the circuit fault of the hd3 row.
