@@ -305,8 +305,8 @@ def tone_run(folder, values, amplitude=TONE_AMPLITUDE, frequency=TONE_FREQUENCY,
 def model_figures(folder, figures):
     """The model run on the block figures: its step and its tone."""
     values = parameters(figures)
-    step = step_run(folder, values)
     tone = tone_run(folder, values)
+    step = step_run(folder, values)
     return {
         "model_gain_db": step["gain_db"],
         "model_bw_khz": step["bw_khz"],
