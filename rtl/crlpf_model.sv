@@ -26,10 +26,12 @@ module crlpf_model #(
     real ch [1:4];
     real history [1:4];
 
-    logic [5:0] last;
-    real        area;
-    realtime    since;
-    realtime    opened;
+    // declared with their values, so that a ring event at time 0 cannot race the initial block
+    logic [5:0] last = 6'b0;
+    real        area = 0.0;
+    realtime    since = 0;
+    realtime    opened = 0;
+    real        vin_held = 0.0;
     real        mean;
 
     integer p;
@@ -64,15 +66,9 @@ module crlpf_model #(
         h2 = 0.0;
         h3 = 0.0;
         h4 = 0.0;
-        last = 6'b0;
-        area = 0.0;
-        since = 0;
-        opened = 0;
     end
 
     // input charge over the open phase, a time average of vin
-    real vin_held = 0.0;
-
     always @(vin) begin
         if (one_hot(last) >= 0)
             area = area + drive(vin_held) * ($realtime - since);
