@@ -15,7 +15,7 @@ def main():
     decks.run(model.write_decks(folder), model.MINUTES)
     figures = model.block_figures(folder)
     results = model.model_figures(folder / "icarus", figures)
-    print("note: gm-cell, bias and cmfb as transistors on two rotating Cr; rotor and history from rotor_cr")
+    print("note: gm-cell, bias and cmfb as transistors on two rotating Cr; extracted rotor and history from rotor_cr and share")
     for line in model.report(folder, figures, results):
         print(line)
 

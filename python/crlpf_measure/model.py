@@ -1,18 +1,19 @@
 """Block runs of the real-number model, and the model itself run in Icarus.
 
 The gm-cell deck gives the transconductance and the cubic term, the rotor_cr
-deck the effective Cr and CH1 to CH4. The model then runs a step, through the
-stage fit of the transistor step, and the HD3 tone.
+deck the effective Cr and CH1 to CH4, and the share deck the Cr as it leaves a
+history capacitor. The model then runs the HD3 tone, and a step through the
+stage fit of the transistor step.
 """
 
 import math
-import os
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from . import blocks, charge, decks, stages
+from .posts import printed
 from .bench import RECORD
 from .stages import MeasurementError
 
@@ -40,7 +41,7 @@ FIRST_SLOT = 20e-9
 SHARE_SLOTS = 6
 SMALLEST_DIFFERENCE = 2e-3
 
-# the rotor_cr deck at the model's accuracy, about a tenth of its own cost
+# the rotor_cr deck at the model's accuracy, for less than half its own cost
 ROTOR_ACCURACY = [
     (r"reltol=1e-5 abstol=1e-14 vntol=1e-8", "reltol=1e-4 abstol=1e-13 vntol=1e-7"),
     (r"^tran 10p 146n 0 20p", "tran 10p 146n 0 100p"),
@@ -318,7 +319,6 @@ def model_figures(folder, figures):
 
 def cpu_seconds(folder):
     """Processor seconds that each block deck printed, by deck."""
-    from .posts import printed
     return {name: printed(Path(folder) / name / "run.log", "cpu_s") for name in ("gm", "rotor", "share")}
 
 
