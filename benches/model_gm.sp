@@ -18,7 +18,8 @@ esign sign cmin diff 0 -0.5
 rsrcp sigp inp 100
 rsrcn sign inn 100
 
-* the cmfb senses h1 as well, which sits at the common mode for this tone
+* The cmfb's h1 inputs sit on vcm. h1 carries the tone only differentially, which
+* leaves the sensed mean alone, and each g still sees one sense resistor.
 xbias vdd 0 ibias en hold vbn vbp vtail vcm vcmref crlpf_bias
 xgm vdd 0 en inp inn gmp gmn vbn vbp vcmfb hold hold_b crlpf_gm
 xcmfb vdd 0 gp gn vcm vcm vcmref vtail vcmfb crlpf_cmfb
