@@ -25,6 +25,7 @@ from crlpf_measure.rawfile import read_raw  # noqa: E402
 
 STANDBY_DECK = ROOT / "benches" / "step.sp"
 COLD_DECK = ROOT / "benches" / "step_cold.sp"
+LOGIC_DECK = ROOT / "benches" / "step_logic.sp"
 STANDBY_EXIT = 52.5e-9
 STANDBY_STEP = 1.9525e-6
 STANDBY_US = 3.46
@@ -35,15 +36,19 @@ MINUTES = 85
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cold-start-at", default="", help="corners, comma-separated")
+    parser.add_argument("--logic-at", default="", help="corners, comma-separated")
     parser.add_argument("--tolerances", choices=sorted(VARIANTS))
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     cold = os.environ["SIGNOFF_CORNER"] in [c for c in args.cold_start_at.split(",") if c]
+    logic = os.environ["SIGNOFF_CORNER"] in [c for c in args.logic_at.split(",") if c]
 
     runs = [decks.write(STANDBY_DECK, folder / "standby", tolerances=args.tolerances)]
     if cold:
         runs.append(decks.write(COLD_DECK, folder / "cold", tolerances=args.tolerances))
+    if logic:
+        runs.append(decks.write(LOGIC_DECK, folder / "logic"))
     decks.run(runs, MINUTES)
 
     data = read_raw(folder / "standby" / "step.raw")
@@ -55,8 +60,16 @@ def main():
     for k, (a, b) in enumerate(zip(figures["poles"], figures["weights"]), 1):
         print(f"stage{k}_a = {a:.6f}")
         print(f"stage{k}_b = {b:.6f}")
-    for name in ("front_gain", "input_step_mv", "fit_residual_pct", "gain_db", "bw_khz", "power_mw"):
+    for name in ("front_gain", "input_step_mv", "fit_residual_pct", "gain_db", "bw_khz"):
         print(f"{name} = {figures[name]:.6g}")
+    print(f"filter_power_mw = {figures['power_mw']:.6g}")
+    if logic:
+        sequencer = read_raw(folder / "logic" / "step_logic.raw")
+        posts.check_ring(sequencer, vdd, STANDBY_STEP)
+        logic_power = posts.supply_power(sequencer, vdd, STANDBY_STEP)
+        print(f"logic_power_mw = {logic_power:.6g}")
+        print(f"power_mw = {figures['power_mw'] + logic_power:.6g}")
+        print(f"logic_cpu_s = {posts.printed(folder / 'logic' / 'run.log', 'cpu_s'):.4g}")
     print(f"standby_gate_error_mv = {1e3 * gate_error:.4g}")
     print(f"standby_cm_error_mv = {1e3 * abs(offset):.4g}")
     print(f"cpu_s_per_us = {posts.printed(folder / 'standby' / 'run.log', 'cpu_s') / STANDBY_US:.4g}")

@@ -297,6 +297,15 @@ Wrapper listed as a leaf cell
 Enable racing the clock
    The benches first raised en about 50 ps after a clock edge, so a small shift in loading could move the release, and every later instant, by one period. en now rises mid-phase (102.5 ns).
 
+Power row without the sequencer (tt)
+   In the whole-filter decks the sequencer runs in d_cosim and draws nothing from vdd, and its output bridges charge the phase drivers' inputs from an ideal source, so the step bench's supply power of 2.81 mW at tt left the sequencer out. An estimate from the kit's typical Liberty put it at about 0.25 mW, which would take the filter over the 3 mW row. The sequencer is now synthesised to the kit's standard cells, and at tt the step bench runs that netlist beside the whole filter, from the same clock and enable, with the real phase drivers on a supply of their own as its load. Its power over the same 20 rotations is added to the filter's.
+
+Standard-cell sequencer run over its budget (tt)
+   The sequencer's deck runs from the enable through the 192 cycles of the hold to the end of the power window, 391 clock cycles, and each cycle takes about 33 time points of some 900 transistors (the cells and the 182 of the phase drivers that load them). Beside the step's standby run at tt it took 74,902 Newton iterations over 12,810 time points and 510 CPU-seconds, against a budget of about 40 CPU-seconds per corner (``signoff sim`` of the step bench, 2026-12-21). On 400 ns runs of the same deck, reltol = 5e-3 cut the time points by about a tenth, and the input devices of the drivers in place of the whole drivers cut the time by less than a tenth. The deck runs at tt alone, where the power row is judged, so the step bench prints power_mw at tt and filter_power_mw at every corner.
+
+Device bypass broke the standard-cell sequencer (tt)
+   With ``.options bypass=1`` the sequencer's transistor deck raised err 250 ns after the enable and dropped hq at 940 ns instead of 1020 ns, 16 clock cycles early, while its power in the window read within 0.1 % of the run with bypass off. The deck keeps bypass off, and the bench checks that q steps round the ring with hq and err low over the power window before it reads the power.
+
 Benches
 -------
 

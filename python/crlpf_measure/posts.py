@@ -9,6 +9,8 @@ from .rawfile import read_raw, vector
 from .stages import MeasurementError
 
 ROTATION = 6
+POWER_ROTATIONS = 20
+RING = [f"v(q{k})" for k in range(ROTATION)]
 
 
 def _differential(data, positive, negative):
@@ -45,11 +47,41 @@ def step_from_data(data, vdd, step_time, record, nodes):
     input_step = float(np.median(sampled("v(inp)", "v(inn)")[:20]))
     figures = stages.step_figures(records, input_step)
 
-    current = -vector(data, "i(vdd)")
-    figures["power_mw"] = 1e3 * vdd * stages.window_mean(
-        time, current, step_time - 20 * ROTATION * stages.PHASE_SECONDS, step_time)
+    figures["power_mw"] = supply_power(data, vdd, step_time)
     figures["input_step_mv"] = 1e3 * input_step
     return figures
+
+
+def supply_power(data, vdd, step_time):
+    """Mean power from the vdd source in mW over the 20 rotations before step_time."""
+    time = vector(data, "time")
+    start = step_time - POWER_ROTATIONS * ROTATION * stages.PHASE_SECONDS
+    power = 1e3 * vdd * stages.window_mean(time, -vector(data, "i(vdd)"), start, step_time)
+    if power <= 0:
+        raise MeasurementError(f"the vdd source delivers no power ({power:.4g} mW)")
+    return power
+
+
+def check_ring(data, vdd, step_time):
+    """Fails unless the sequencer runs its ring with hold and err low over the power window.
+
+    Each output is read mid-phase, and exactly one q must be high, one place
+    further round the ring at every clock edge.
+    """
+    time = vector(data, "time")
+    start = step_time - POWER_ROTATIONS * ROTATION * stages.PHASE_SECONDS
+    edges = _phase_ends(data, vdd)
+    middles = edges[(edges >= start) & (edges < step_time)] + stages.PHASE_SECONDS / 2
+    if len(middles) < POWER_ROTATIONS * ROTATION - 1:
+        raise MeasurementError(f"only {len(middles)} clock edges in the power window")
+    high = np.array([stages.sample(time, vector(data, name), middles) > vdd / 2 for name in RING])
+    if not np.all(high.sum(axis=0) == 1):
+        raise MeasurementError("q is not one-hot in the power window")
+    if np.any(np.diff(np.argmax(high, axis=0)) % ROTATION != 1):
+        raise MeasurementError("the ring does not step q0 to q5 in order in the power window")
+    for name in ("v(hq)", "v(err)"):
+        if np.any(stages.sample(time, vector(data, name), middles) > vdd / 2):
+            raise MeasurementError(f"{name} is high in the power window")
 
 
 def common_mode_error(data, vdd, settle_time, stop=None):
