@@ -119,15 +119,17 @@ xndiobsw vbn lineboost ndiob vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 
 xndiobgsw ndiobg lineboost vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndiobpark ndiobg boost_late parktop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* vcm divider, 1.25k thevenin
+* vcm divider, 1.5k thevenin
 * The reset charge of both rotors flows into vcm. Through 5k it held vcm about 6 mV
-* high, reached with a 0.8 us time constant after hold fell, so the divider is four
-* of the old ones in parallel, and so are its enable switches. The pmos
-* switches are 4.2 times wider than the nmos for equal on-resistance at tt.
-xvcmswp vcmtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=272 l=0.15 ad=78.88 as=78.88 pd=544.58 ps=544.58
-xrvcmt vcmtop vcm vss sky130_fd_pr__res_high_po w=5.64 l=43.2
-xrvcmb vcm vcmbot vss sky130_fd_pr__res_high_po w=5.64 l=43.2
-xvcmswn vcmbot en vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* high, reached with a 0.8 us time constant after hold fell. A softer vcm also
+* raises vcmfb and takes loop gain from the cmfb at ff_hot, where the lowest
+* loop-gain tone sits near unity, so the divider is no softer than 1.5k (design
+* failures, "Power margin from a softer vcm divider").
+* The pmos switches are 4.2 times wider than the nmos for equal on-resistance at tt.
+xvcmswp vcmtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=226 l=0.15 ad=65.54 as=65.54 pd=452.58 ps=452.58
+xrvcmt vcmtop vcm vss sky130_fd_pr__res_high_po w=4.7 l=43.2
+xrvcmb vcm vcmbot vss sky130_fd_pr__res_high_po w=4.7 l=43.2
+xvcmswn vcmbot en vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 ad=15.66 as=15.66 pd=108.58 ps=108.58
 
 * start-up divider, 250 ohm thevenin
 xstrswp strtop boost_b vdd vdd sky130_fd_pr__pfet_01v8 w=680 l=0.15 ad=197.2 as=197.2 pd=1360.58 ps=1360.58

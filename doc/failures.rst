@@ -51,6 +51,37 @@ Output common mode spread with the balanced gate (ss_cold, ff_hot)
 CMFB crossover near the lowest tone (ss_hot)
    Sensing h1 halves the gain of the path through g, so the crossover fell from about 3 MHz to between 1.4 and 2.3 MHz with Cc of 10 pF. With the driver of the third gap attempt it read 1.16 MHz at ss_hot, where the lowest loop-gain tone (1.11 MHz) read 0.18 dB. Cc was lowered to 7.4 pF (61 by 61 um), which moves the Rz Cc zero from 0.43 to 0.58 MHz, but the tone at 1.11 MHz rose by only 0.13 dB at ss_hot and 0.35 dB at ss_cold (startup, ``signoff sim``, extracted core, 2026-12-21), so near 1.1 MHz the loop gain is not set by Cc. The crossover at ss_hot now reads 1.18 MHz with 104 degrees of margin. It is not fixed: a crossover below the lowest tone would leave the post without a figure, and the row would fail as not measured. A tone plan that reaches lower, or more transconductance in the OTA, would give room.
 
+Power margin from a softer vcm divider (ff_hot)
+   With the sequencer counted, the step bench read 3.014 mW at tt (2.807 mW for the filter, 0.207 mW for the sequencer), and the 1.25k vcm divider takes 0.65 mW of it. Three attempts raised the divider's Thevenin resistance to bring the total under 2.7 mW. Figures are from ``signoff sim`` (extracted core, 2026-12-21). The sequencer's 0.207 mW is added to each filter power, and the 1.25k divider's figures are those of the CI run, and at ff_hot those of a startup run of the same day:
+
+   ============================  ==============  ==============  ==============  ==============
+   figure                        1.25k, 160 pF   5k, 40 pF       5k, 160 pF      2.5k, 160 pF
+   ============================  ==============  ==============  ==============  ==============
+   power_mw, step, tt            3.014           2.543           2.543           2.700
+   standby_cm_error_mv, tt       2.10            2.18            2.13            2.11
+   cm_error_mv, startup, tt      0.06            0.40            0.21
+   pm_deg, startup, tt           90.8            91.7            94.4
+   loop at 1.11 MHz, ff_hot      +1.03 dB        -2.64 dB        -2.76 dB        -0.92 dB
+   vcmfb at 2 us, ff_hot         1.435 V         1.452 V         1.452 V         1.444 V
+   ============================  ==============  ==============  ==============  ==============
+
+   The divider's resistors were w = 1.41 and 2.82 against 5.64 (l = 43.2), and its enable switches were scaled with them. At tt the bandwidth, gain and fit residual moved by less than 0.02 kHz, 0.001 dB and 0.0001 %, and the step's standby run took 204,327 to 206,261 Newton iterations against 205,720. At ff_hot, however, the return ratio of the common-mode loop fell below 1 at the lowest tone, so the startup post found no crossover, and cm_settling, gate_settling and cmfb_phase_margin had no figure there. The output common mode 2 us after enable read +4.39, +4.39 and +4.64 mV against +4.39 mV (from the raw files, with the post's own function), so the output itself hardly moved.
+
+   The Cr that are reset act as a conductance of about 0.64 mS from the level they carry to vcm at ff_hot. The 1.25k divider then holds vcm about 56 % of the way to its own level, 5k only 24 % and 2.5k 38 %, so with a softer divider vcm sits nearer the histories, above mid-rail there, each Cr starts higher, and the CMFB asks less current of its trim transistors. vcmfb rose by 17 and 9 mV. In weak inversion at 85 C such a rise cuts a transistor's transconductance by about a third and a fifth, close to the 3.7 and 2.0 dB lost, which suggests that the trim transistors (pfet_01v8_lvt 32/4) run near weak inversion at ff_hot. The decoupling makes no difference, because the loss follows the divider's resistance at DC. The 2.5k divider also left the total at 2.700 mW, with no margin to the target. None of the three was taken.
+
+   The divider taken is 1.5k Thevenin (w = 4.7, enable switches W = 226 and 54), which holds vcm about 51 % of the way to its own level and takes 0.54 mW. It brings the power row under its 3 mW, but not under 2.7 mW. The figures below are from ``signoff sim`` of 2026-12-21 (extracted core). Those of the 1.25k divider follow in parentheses, from the CI run, and at ff_hot from the startup run of the same day above. The step bench read at tt a filter power of 2.703 mW (2.807 in the same day's run), 2.910 mW with the sequencer, 503.25 kHz, 8.764 dB and standby_cm_error_mv 2.10 (2.10), and at ss_cold 492.12 kHz (492.2), 7.659 dB and standby_cm_error_mv 5.14 (5.08). The startup bench read:
+
+   ========  ================  =================  ==================  ==========  ===========
+   corner    loop at 1.11 MHz  crossover          phase margin        cm_error    gate error
+   ========  ================  =================  ==================  ==========  ===========
+   tt        +2.29 dB          1.74 MHz (1.76)    91.5 deg (90.8)     0.01 mV     0.07 mV
+   ss_cold   +4.23 dB          1.98 MHz           90.0 deg            3.28 mV     0.08 mV
+   ss_hot    +1.05 dB (+0.90)  1.32 MHz (1.30)    101.1 deg (101.4)   0.53 mV     0.13 mV
+   ff_hot    +0.59 dB (+1.03)  1.29 MHz (1.39)    105.1 deg (101.5)   4.45 mV     0.10 mV
+   ========  ================  =================  ==================  ==========  ===========
+
+   The gm bench at tt read a gate error of 0.073 mV, as before, and ff_cold was not run. The phases bench holds no crlpf_bias, so the phase rows do not change. The step's standby run at tt took 204,234 Newton iterations over 54,383 time points against 205,720 over 54,379.
+
 Voltage injection alone misread the loop (tt)
    The OTA output impedance is 0.2 to 2.7 times the impedance of the trim gates at vcmfb, so -vy/vx alone misread the magnitude of the loop gain by up to 10 dB. The loop-gain measurement combines a series voltage and a shunt current injection (Middlebrook's double injection).
 
