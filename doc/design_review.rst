@@ -140,10 +140,30 @@ The first working filter was read block by block, with its waveforms read at the
    * - L3
      - The power row leaves out the sequencer, which runs in d_cosim.
      - minor
-     - The README states the sequencer's share as an estimate from the kit's Liberty data.
-     - README.
+     - Raised again as R8 below, where the sequencer's share is simulated from transistors.
+     - Row ``power``, see R8.
    * - C1
      - A change after the review of the first working filter: the CMFB senses the mean of g and h1, so one pole of the filter (near 1.15 MHz) lies inside the common-mode loop, and the path through g has half its former gain. At ss_hot the crossover falls to 1.18 MHz, 0.3 dB above the lowest loop-gain tone, and a crossover below that tone would leave the row without a figure. The case was worked through with startup runs at every corner (design failures, "CMFB crossover near the lowest tone"), not by a separate reading of the plan.
      - serious (verification)
      - Not fixed. The margin itself reads 85 degrees or more at every corner.
      - Row ``cmfb_phase_margin`` at every corner, which fails if the crossover leaves the tone plan.
+
+Review of the filter at its corners, with the rotor drawn
+---------------------------------------------------------
+
+The design with the rotor drawn and extracted was read block by block against the specification, with its README, its signoff configurations and its open items, by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R8
+     - The power row read 2.81 mW at tt from the filter's supply current with the sequencer in d_cosim, which draws nothing from vdd and charges the phase drivers' inputs from its output bridges. An estimate of the sequencer from the kit's Liberty data (0.25 mW) put the IP at about 3.06 mW, over the 3 mW limit, while the row printed as met.
+     - serious
+     - ``make -C rtl`` synthesizes the sequencer for sky130_fd_sc_hd with yosys and writes it as a netlist of the kit's standard cells, with each cell's pins placed by name from its .subckt line. The step bench simulates it at tt beside the whole filter, from the fixture's clock and enable into the phase drivers on a supply of their own, and adds its supply power over the same 20 rotations (0.207 mW). The vcm divider went from 1.25k to 1.5k Thevenin, which brings power_mw to 2.910 mW (``signoff sim`` of step at tt, 2026-12-21). The design target of 2.7 mW is not met, because three softer dividers left the CMFB without a crossover at ff_hot (design failures, Power margin from a softer vcm divider).
+     - Row ``power`` from ``step.power_mw``, printed with ``filter_power_mw`` and ``logic_power_mw``. ``tests/test_logic_netlist.py`` catches a swapped pin in the netlist writer.
