@@ -82,6 +82,8 @@ Power margin from a softer vcm divider (ff_hot)
 
    The gm bench at tt read a gate error of 0.073 mV, as before, and ff_cold was not run. The phases bench holds no crlpf_bias, so the phase rows do not change. The step's standby run at tt took 204,234 Newton iterations over 54,383 time points against 205,720 over 54,379.
 
+   The 1.5k divider costs the gain match after a cold start part of its margin. The step bench at tt read a gain of 8.7640 dB after a standby exit and 8.7981 dB after a cold start, so gain_match_db rose from 0.0032 to 0.0341 dB against its 0.05 dB row (``signoff sim`` of step at tt, 2026-12-21, against the same bench on the 1.25k divider that day). The standby gain did not move. The cold-start gain did, presumably because vcm, fed through 1.5k once the start-up divider turns off, has not settled as far 2 us after the enable. The mechanism was not run down further.
+
 Voltage injection alone misread the loop (tt)
    The OTA output impedance is 0.2 to 2.7 times the impedance of the trim gates at vcmfb, so -vy/vx alone misread the magnitude of the loop gain by up to 10 dB. The loop-gain measurement combines a series voltage and a shunt current injection (Middlebrook's double injection).
 
