@@ -82,6 +82,8 @@ Power margin from a softer vcm divider (ff_hot)
 
    The gm bench at tt read a gate error of 0.073 mV, as before, and ff_cold was not run. The phases bench holds no crlpf_bias, so the phase rows do not change. The step's standby run at tt took 204,234 Newton iterations over 54,383 time points against 205,720 over 54,379.
 
+   The whole step bench at tt on the taken divider (``signoff sim``, 2026-12-21) read power_mw 2.910 mW, but a gain after the cold start of 8.798 dB against 8.764 dB after standby, so gain_match_db reads 0.034 dB against 0.003 dB in the CI run and its 0.05 dB row. The cold start with the 1.25k divider was not rerun that day, so the cause of the move is not established. It runs 804 CPU-seconds, the standby run 681 and the sequencer 430, side by side.
+
 Voltage injection alone misread the loop (tt)
    The OTA output impedance is 0.2 to 2.7 times the impedance of the trim gates at vcmfb, so -vy/vx alone misread the magnitude of the loop gain by up to 10 dB. The loop-gain measurement combines a series voltage and a shunt current injection (Middlebrook's double injection).
 
