@@ -382,7 +382,7 @@ Model bandwidth high with the Cr seen from g (tt, ff_hot)
    With the effective Cr of rotor_cr in every sharing event, the model read 516.2 kHz at tt, 490.3 kHz at ss_cold and 533.2 kHz at ff_hot, 2.6 % above, 0.4 % below and 3.7 % above the step of the extracted core. rotor_cr reads the Cr from g with the g gate conducting, so its channel counts in full, while a Cr that leaves a history capacitor keeps only part of the channel charge of the gate that opens. The share block run reads the Cr as it leaves a history from the charge of 24 sharing events on both sides, 1.721 pF at tt against 1.770 pF from g (1.866 against 1.900 pF at ss_cold, 1.560 against 1.606 pF at ff_hot), and the model's stages now share with it. The model then read 502.1, 481.7 and 518.5 kHz against 503.3, 492.2 and 514.0 kHz from the step (step bench, ``signoff sim``, extracted core, 2026-12-21), 0.2, 2.1 and 0.9 % apart, and 491.3 and 514.1 kHz at ss_hot and ff_cold against 497.7 and 507.8 kHz, 1.3 and 1.2 % apart. The step's own stage fit shows what the model still leaves out. Stage 1 reads 0.96387 at tt against 0.96453 for stages 2 and 3, the leak of the CMFB's sense resistors on h1, and stage 4 reads 0.9643, the ADC load on the output. At ss_cold stages 2 and 3 read 0.96530 against the model's 0.96581.
 
 gm block run too slow (tt)
-   The first gm-cell block run, at reltol 1e-4 with a 50 ps step limit, took 1,005 CPU-seconds for 10.5 us. At reltol 1e-3 with trtol 50 and no step limit within a phase it takes 55 to 96, depending on what else the machine runs, and the Cr readings move by less than 0.05 % over the first 1.5 us. HD3 read -75.1 dBc, against -76.1 dBc in the run at reltol 1e-4, whose g node carried four off gates where the deck now has their estimated capacitance. At reltol 2e-3 HD3 read -90.1 dBc with the sign of the cubic term turned, so the deck stays at 1e-3.
+   The first gm-cell block run, at reltol 1e-4 with a 50 ps step limit, took 1,005 CPU-seconds for 10.5 us. At reltol 1e-3 with trtol 50 and no step limit within a phase it takes 55 to 96, depending on what else the machine runs, and the Cr readings move by less than 0.05 % over the first 1.5 us. HD3 read -75.1 dBc, against -76.1 dBc in the run at reltol 1e-4, whose g node carried four off gates where the deck now has their estimated capacitance. At reltol 2e-3 HD3 read -90.1 dBc with the sign of the cubic term turned, so the deck stays at 1e-3. Phase edges of 0.2 ns in place of 0.1 ns saved 24 % of the time but moved HD3 from -75.1 to -68.1 dBc, so the edges stay at 0.1 ns.
 
 Smooth phase edges misread the Cr (tt)
    Phases made by a behavioural source as a steep sigmoid of a sine, without breakpoints, cut the time points by more than half, but the Cr readings at the end of integration moved by up to 18 % against the pulse sources. The deck keeps pulse sources through 200 Ohm.

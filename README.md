@@ -18,6 +18,8 @@ The CMFB amplifier holds the mean of g and h1 at vcmref. The matrix switches lea
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices in `cells/`, and the sequencer is synthesisable SystemVerilog in `rtl/`, run inside ngspice through d_cosim with Icarus. The rotating core, crlpf_rotor, is drawn by `layout/crlpf_rotor.py`, and every whole-filter bench simulates its extraction on both sides. The benches in `benches/` are plain ngspice decks with a Python post each. The step and rejection benches are Python scripts that run two such decks side by side, because the sequencer's d_cosim instance does not survive an ngspice reset. The measurement code they share is in `python/crlpf_measure/`.
 
+The real-number model, `rtl/crlpf_model.sv`, runs the six-capacitor recursion phase by phase in Icarus. Its parameters come from block runs at the same corner: gm and the cubic coefficient from the gm-cell with its bias and CMFB driving two rotating Cr, and the effective Cr and CH1 to CH4 from the extracted rotor and the history block. The Cr in each sharing event is the one that leaves a history capacitor, read from the charge of 24 sharing events, because a Cr keeps only part of the channel charge of the gate that opens it. The model bench gives the 100 kHz HD3, and the step bench runs the same block runs and the model beside the whole-filter step for the bandwidth comparison. The sequencer also goes through the stock OpenROAD flow on sky130hd (`flow/`), and `make -C rtl` synthesizes it into a netlist of the kit's standard cells, which the step bench simulates at tt for the power row.
+
 Pins
 ----
 
@@ -36,34 +38,34 @@ After en rises, the ring starts on the second clock edge, and the start-up hold 
 Results
 -------
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 192c334 with an empty HOME on 2026-12-21 (the CI run), which ran `signoff run` on both configurations. The whole-filter benches simulate the extracted rotor core on both sides, and every other analog block as its schematic with estimated wire loads, with the sequencer in d_cosim. The start-up bench also ran on six fixed-seed mismatch samples at tt, each stopped after the 2 us reading. The noise figure is an estimate from .noise of the transconductor with its bias and CMFB, plus the kT/C of the reset, the g-side switch opening and the four sharing events computed event by event, because ngspice has no periodic noise analysis.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 5294d3b with an empty HOME on 2026-12-21 (the CI run), which ran `signoff run` on both configurations and ended SIGNOFF PASS on each. The whole-filter benches simulate the extracted rotor core on both sides, and every other analog block as its schematic with estimated wire loads, with the sequencer in d_cosim. The start-up bench also ran on six fixed-seed mismatch samples at tt, each stopped after the 2 us reading. The noise figure is an estimate from .noise of the transconductor with its bias and CMFB, plus the kT/C of the reset, the g-side switch opening and the four sharing events computed event by event, because ngspice has no periodic noise analysis. HD3 comes from the model, with its parameters from block runs at the same corner.
 
 | row | limit | tt | other corners | source | status |
 |---|---|---|---|---|---|
 | step response fit residual (function) | at most 1 % | 0.055 % | 0.053 (ss_cold) to 0.056 % (ff_hot) | extracted core | met |
-| 3 dB bandwidth | 450 to 550 kHz | 503.3 kHz | 492.2 (ss_cold) to 514.0 kHz (ff_hot) | extracted core | met |
-| in-band gain | 6 to 12 dB | 8.76 dB | 7.64 (ss_hot) to 9.89 dB (ff_cold) | extracted core | met |
+| 3 dB bandwidth | 450 to 550 kHz | 503.3 kHz | 492.1 (ss_cold) to 514.0 kHz (ff_hot) | extracted core | met |
+| in-band gain | 6 to 12 dB | 8.76 dB | 7.65 (ss_hot) to 9.87 dB (ff_cold) | extracted core | met |
 | rejection at 6 MHz | at least 50 dB at tt | 55.8 dB | | extracted core | met |
 | input noise, 10 to 500 kHz (estimate) | at most 20 nV/rtHz | 12.09 nV/rtHz | 10.69 (ss_cold) to 13.38 nV/rtHz (ff_hot) | extracted core (Cr, CH), schematic gm-cell | met, and the 14 nV/rtHz stretch row too |
-| HD3, 100 mVpp at 100 kHz | at most -40 dBc | | | | open, the model is not built |
-| supply power | at most 3 mW at tt | 2.81 mW | | extracted core | met |
-| CMFB phase margin, from the loop gain | at least 55 degrees | 90.8 degrees (crossover 1.76 MHz) | 86.7 (ff_cold) to 101.5 degrees (ff_hot) | extracted core | met |
-| output common mode 2 us after enable | at most 10 mV | 0.06 mV (settled -0.81 mV) | 0.22 (ff_cold) to 4.39 mV (ff_hot) | extracted core | met |
-| the same, mismatch at tt | at most 10 mV | | 0.11 to 2.74 mV over six samples | extracted core | met |
-| model bandwidth against transistors | at most 4 % | | | | open, the model is not built |
-| sequencer self-checking bench and reset test | no failure | 0 failures | | Icarus | met |
-| flow slack and violations | no negative slack, no violation | | | | open, the flow is not run |
+| HD3, 100 mVpp at 100 kHz | at most -40 dBc | -76.09 dBc | -80.99 (ff_hot) to -64.26 dBc (ff_cold) | model, on block runs of the schematic gm-cell and the extracted core | met, and the -46 dBc stretch row too |
+| supply power, sequencer included | at most 3 mW at tt | 2.910 mW (filter 2.703, sequencer 0.207) | | extracted core, sequencer as standard cells | met |
+| CMFB phase margin, from the loop gain | at least 55 degrees | 91.5 degrees (crossover 1.74 MHz) | 87.2 (ff_cold) to 105.1 degrees (ff_hot) | extracted core | met |
+| output common mode 2 us after enable | at most 10 mV | 0.01 mV (settled -0.81 mV) | 0.20 (ff_cold) to 4.45 mV (ff_hot) | extracted core | met |
+| the same, mismatch at tt | at most 10 mV | | 0.05 to 2.69 mV over six samples | extracted core | met |
+| model bandwidth against transistors | at most 4 % | 0.22 % | 0.88 (ff_hot) to 2.11 % (ss_cold) | model against extracted core | met |
+| sequencer self-checking bench, bench around the model and reset test | no failure | 0 failures | | Icarus | met |
+| flow setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.573 ns setup, 0.122 ns hold | | routed sequencer | met |
+| flow violations, routing DRC and antenna | none | 0 | | routed sequencer | met |
 
-
-The project adds rows for the start-up sequence, the phase drivers and matching. The gate rows compare each transconductor gate, 20 ns after hold falls, with its bias line 900 ns after hold falls. The step bench starts from the settled standby state, the operating point with en low and the sequencer in reset, and applies its step 1.9 us after en rises, so its bandwidth, gain and power are those after a standby exit. At tt it also runs the same step after a cold start, from a supply ramp with every node at 0 V, and compares the two gains.
+The project adds rows for the start-up sequence, the phase drivers and matching. The gate rows compare each transconductor gate, 20 ns after hold falls, with its bias line 900 ns after hold falls. The step bench starts from the settled standby state, the operating point with en low and the sequencer in reset, and applies its step 1.9 us after en rises, so its bandwidth, gain and power are those after a standby exit. At tt it also runs the same step after a cold start, from a supply ramp with every node at 0 V, and compares the two gains. With the 1.5k vcm divider the gain after a cold start reads 0.034 dB above that after a standby exit, against 0.003 dB with the 1.25k divider, and the cause was not run down (design failures, Power margin from a softer vcm divider).
 
 | row | limit | tt | other corners or samples | status |
 |---|---|---|---|---|
-| gate error when hold falls, cold start | at most 1 mV | 0.07 mV | 0.08 (ss_cold) to 0.17 mV (ss_hot) | met |
-| the same, mismatch at tt | at most 1 mV | | 0.004 to 0.33 mV over six samples | met |
-| gate error when hold falls, after standby | at most 1 mV | 0.06 mV | 0.09 (ff_cold) to 0.18 mV (ss_hot) | met |
-| output common mode 2 us after a standby exit | at most 10 mV | 2.10 mV | 0.13 (ff_cold) to 5.08 mV (ss_cold) | met |
-| step gain after standby against a cold start | at most 0.05 dB at tt | 0.003 dB | | met |
+| gate error when hold falls, cold start | at most 1 mV | 0.07 mV | 0.08 (ss_cold) to 0.13 mV (ss_hot) | met |
+| the same, mismatch at tt | at most 1 mV | | 0.004 to 0.26 mV over six samples | met |
+| gate error when hold falls, after standby | at most 1 mV | 0.06 mV | 0.09 (ff_cold) to 0.12 mV (ss_hot) | met |
+| output common mode 2 us after a standby exit | at most 10 mV | 2.10 mV | 0.12 (ff_cold) to 5.14 mV (ss_cold) | met |
+| step gain after standby against a cold start | at most 0.05 dB at tt | 0.034 dB | | met |
 | phase overlap at the switch gates | at most 0 ps | 0.0 ps | 0.0 ps at every corner | met |
 | non-overlap gap, design budget | 100 to 300 ps | 167 to 168 ps | 112 (ff_hot) to 270 ps (ss_cold) | met |
 | phases in ring order | in order | in order | in order at every corner | met |
@@ -72,13 +74,29 @@ The project adds rows for the start-up sequence, the phase drivers and matching.
 | gm-cell gate error when hold falls, gm bench, mismatch | at most 1 mV | | 0.03 to 0.20 mV over six samples | met |
 | spread of CH/Cr over one side, mismatch | at most 0.5 % | | 0.065 to 0.154 % over six samples | met |
 
-Supply power is 2.81 mW at tt from the transistors, with the sequencer in d_cosim, and the phase drivers take 1.62 mW of it (phases bench, both rotors). The sequencer adds about 0.25 mW by estimate, not simulated: 18 flip-flops at 0.041 pJ of clock energy each (sky130_fd_sc_hd__dfrtp_1 at tt, from the kit's Liberty) at 200 MHz is 0.15 mW, and the clock pins with an estimated 100 fF of clock wiring add about 0.1 mW.
+Supply power is judged with the sequencer from transistors. At tt the step bench runs the sequencer, synthesized for sky130_fd_sc_hd (52 cells, 18 of them flip-flops) and written as a netlist of the kit's standard cells, beside the whole filter. It is clocked and enabled as in the whole filter and drives the phase drivers themselves, on a supply of their own so that their current is not counted twice. power_mw adds its supply power to the filter's over the same 20 rotations before the step. The whole filter keeps the sequencer in d_cosim, which draws nothing from vdd. The vcm divider has a Thevenin resistance of 1.5k and takes about 0.54 mW. The design target of 2.7 mW with the sequencer counted is not met, because each softer divider tried left the CMFB without a crossover at ff_hot (see the design failures, Power margin from a softer vcm divider).
 
-The CMFB's crossover lies between 1.30 MHz (ss_hot) and 2.19 MHz (ff_cold), because the mean it senses includes h1. At ss_hot the lowest loop-gain tone (1.11 MHz) reads 0.90 dB, so a design change that lowered the loop gain there by more would leave the row without a figure (see the design failures, "CMFB crossover near the lowest tone").
+The CMFB's crossover lies between 1.29 MHz (ff_hot) and 2.20 MHz (ff_cold), because the mean it senses includes h1. At ff_hot the lowest loop-gain tone (1.11 MHz) reads +0.59 dB and at ss_hot +1.05 dB (startup runs of 2026-12-21 on the same design, `signoff sim`), so a design change that lowered the loop gain there by more would leave the row without a figure (see the design failures, "CMFB crossover near the lowest tone").
+
+### Model against transistors
+
+The model's bandwidth comes from its own step response through the same stage fit as the whole filter's, with the block figures of the same corner. The CI run read:
+
+| corner | transistor bandwidth | model bandwidth | error | transistor gain | model gain | model HD3 | gm-cell HD3 (block run) |
+|---|---|---|---|---|---|---|---|
+| tt | 503.25 kHz | 502.14 kHz | 0.22 % | 8.764 dB | 8.767 dB | -76.09 dBc | -75.09 dBc |
+| ss_cold | 492.12 kHz | 481.74 kHz | 2.11 % | 7.659 dB | 7.909 dB | -79.38 dBc | -78.25 dBc |
+| ss_hot | 497.69 kHz | 491.34 kHz | 1.28 % | 7.646 dB | 7.743 dB | -64.95 dBc | -63.90 dBc |
+| ff_cold | 507.84 kHz | 514.06 kHz | 1.22 % | 9.870 dB | 9.795 dB | -64.26 dBc | -63.28 dBc |
+| ff_hot | 513.99 kHz | 518.50 kHz | 0.88 % | 9.750 dB | 9.676 dB | -80.99 dBc | -80.04 dBc |
+
+The model leaves out two effects that the transistor stage fit shows. Stage 1 reads 0.96387 at tt against 0.96453 for stages 2 and 3, the leak of the CMFB's sense resistors on h1, and stage 4 reads 0.9643, the ADC load.
+
+The model's HD3 was checked once against the transistors. `make tone` runs the whole filter at tt from the settled standby state with a 100 mVpp differential 100 kHz tone for 14 us, and fits offset, slope and five harmonics to the differential output at the phase ends over one whole period from 4 us (`signoff sim` of the extra configuration, extracted core, 1.25k vcm divider, 2026-12-21, 4,778 CPU-seconds). It read a gain of 8.65 dB at 100 kHz, HD3 of -69.28 dBc and HD2 of -57.99 dBc, with a fit residual of 83 uV rms. The model read -76.13 dBc at tt on the same design that day (-76.09 dBc in the CI run, on the 1.5k divider), so the two figures differ by about 6.8 dB. The mechanism that the model leaves out was not found in this work. The model carries only the gm-cell's cubic term, while the whole filter also has the level dependence of the switches' junction capacitance on every Cr and of the sharing itself. The deck also ran at reltol 1e-3, where the gm-cell block run read HD3 1.0 dB higher than at reltol 1e-4, and the whole filter was not run tighter. HD2 should cancel between two identical sides, and the -58 dBc read here was not explained either. The datasheet will therefore give both HD3 figures, each labelled. Both lie well below the -40 dBc row and the -46 dBc stretch row.
 
 ### Changes since the previous CI run
 
-The previous CI run (commit f6afbdd, 2026-12-21) had eight units in each vbp boost group with a boost delay of 715k, a phase driver of 296 transistors, and a step bench that ran a cold start, a step, 0.5 us of standby and a second step in one transient of 7.46 us at every corner. The vbp boost now has sixteen units and a delay of 557k, which mends the gate error at ss_cold_low_passives (see Design runs outside CI). The phase driver has 182 transistors and switches both lines of a phase on from the same two inputs (doc/failures.rst, Lean phase driver). The step bench now starts from the settled standby state and runs the cold start beside it at tt alone. Its standby-exit figures are therefore those of a long standby, where the previous run's followed 0.5 us of standby, and the common mode 2 us after the exit reads 2.10 mV at tt against 0.70 mV before. Against the previous run, supply power fell from 2.91 to 2.81 mW, the phase margin at ss_hot from 104.1 to 101.4 degrees with the crossover up from 1.18 to 1.30 MHz, and the largest gate error at the corners from 0.28 to 0.17 mV.
+The previous CI run (commit 192c334, 2026-12-21) had a vcm divider of 1.25k Thevenin, no model, no flow and the sequencer's power left out of the power row. The power row now adds the sequencer from transistors, which read 3.014 mW at tt on that design, so the vcm divider went to 1.5k, which brings it to 2.910 mW. Against the previous run, the filter's own power at tt fell from 2.81 to 2.70 mW, the phase margin at ff_hot rose from 101.5 to 105.1 degrees with the crossover down from 1.39 to 1.29 MHz (the lowest loop-gain tone at ff_hot now reads +0.59 dB against +1.03 dB), the output common mode 2 us after enable at ff_hot moved from 4.39 to 4.45 mV, and the gain match after a cold start from 0.003 to 0.034 dB. The bandwidth moved by at most 0.1 kHz, the gain by at most 0.02 dB (ff_cold), and the noise figures not at all. The model bench, the flow bench, the bench around the model and two planted faults (the gm-cell PMOS drawn ten times too wide, caught by hd3, and a token check that sees only neighbouring tokens, caught by logic_bench) are new.
 
 The list of open items, `signoff/pending`, gives every row and part that is not met or not built yet, each with its figure.
 
@@ -157,7 +175,7 @@ Every block works at the crossings, with no overlap and the phases in order, and
 Simulator tolerances
 --------------------
 
-The step and start-up decks run at reltol = 2e-3, vntol = 10 uV, abstol = 0.1 nA and chgtol = 0.1 pC, and the rejection deck at the default reltol of 1e-3, each with KLU and without device bypass, because bypass moved the start-up figures by more than a tenth of their margin in either direction. `make accuracy` runs step and startup at tt and ff_hot at ngspice's default tolerances without bypass, and startup also at reltol 1e-4, and prints each judged figure's move against a tenth of its row's margin.
+The step and start-up decks run at reltol = 2e-3, vntol = 10 uV, abstol = 0.1 nA and chgtol = 0.1 pC, and the rejection deck at the default reltol of 1e-3, each with KLU and without device bypass, because bypass moved the start-up figures by more than a tenth of their margin in either direction. `make accuracy` runs step and startup at tt and ff_hot at ngspice's default tolerances without bypass, and startup also at reltol 1e-4, and prints each judged figure's move against a tenth of its row's margin. The model's gm-cell block run is at reltol 1e-3 with trtol 50, and an earlier form of the same deck at reltol 1e-4 read HD3 1.0 dB lower and the Cr within 0.05 % (design failures, gm block run too slow), against a tenth of the hd3 row's margin of at least 2.4 dB and of model_agreement's of at least 0.19 %. The sequencer's standard-cell deck runs at the step deck's tolerances and was not compared with tighter runs.
 
 It ran on 2026-12-21 on commit ba67c0e, the design of the CI run below except for the phase driver, which still had 296 transistors (six runs at once, extracted rotor):
 
@@ -189,34 +207,38 @@ The step runs at default tolerances took 555 (tt) and 532 (ff_hot) CPU-seconds p
 Simulation cost
 ---------------
 
-The CI run (`.ci/run` on a fresh clone of commit 192c334 with an empty HOME, 2026-12-21) took 30.5 minutes of wall time and 10,722 CPU-seconds (10,649 user and 73 system) on 8 cores, and ended SIGNOFF OPEN for crlpf and SIGNOFF PASS for crlpf_rotor. One design simulation (a single ngspice run at reltol 1e-4) ran beside it for most of that time. The previous CI run (commit f6afbdd) took 44 minutes and 18,368 CPU-seconds. The 9,000 CPU-second target is not met. The cost is in the whole-filter transients, whose CPU-seconds below are those that each ngspice process read for itself:
+The CI run (`.ci/run` on a fresh clone of commit 5294d3b with an empty HOME, 2026-12-21) took 52.0 minutes of wall time and 19,200 CPU-seconds (19,080 user and 121 system) on 8 cores, with nothing else running on the machine, and ended SIGNOFF PASS for crlpf and for crlpf_rotor. The 12,000 CPU-second budget is not met on this machine. As its yardstick, the step bench at tt alone on the machine (`signoff sim`, 2026-12-21, the same design without the model's block runs) took 681 CPU-seconds for the standby deck, 805 for the cold start and 430 for the sequencer, with the three side by side. In the CI run the same standby deck took 839 CPU-seconds.
 
-| bench | runs | simulated per run | CPU-seconds |
-|---|---|---|---|
-| step | 5 corners from the settled standby state, and the cold start beside it at tt | 3.46 us, 3.55 us for the cold start | 3,359 (771 at ff_cold, 466 to 529 at the others, 597 for the cold start) |
-| startup | 5 corners | 4.55 us | 3,323 (619 at ff_hot and ss_hot to 793 at ff_cold) |
-| startup | 6 samples at tt | 2.15 us | 1,702 |
-| reject (tt, tone and null, 3.61 us each), faults, block benches, noise, logic, pytest, installs and the rotor configuration | | | 2,338, the remainder |
+The previous CI run (commit 192c334) ran on another machine in 10,722 CPU-seconds and 30.5 minutes. The decks that both runs share cost about 1.55 times as much here: the startup bench at the corners 5,119 against 3,323 CPU-seconds, its samples 2,633 against 1,702, and the step decks (five standby runs and the cold start) 5,463 against 3,359. Scaled by that ratio, the CI run would take about 12,400 CPU-seconds on that machine. CPU-seconds below are those that each ngspice process read for itself:
 
-Two changes brought the cost down from 18,368 CPU-seconds. The step bench no longer simulates a cold start at every corner before its standby exit, because the operating point with en low is the settled standby state, and the transient starts from it. The cold start is simulated once per corner, in the startup bench, and once more beside the step at tt for the gain match. The phase driver has 182 transistors instead of 296, and the profiling runs that led to it showed the driver to be the largest share of each whole-filter transient. The first 1.3 us of the step deck at tt needed 82,750 Newton iterations and 21,820 time points with the driver of 296 transistors, 41,296 and 12,421 with ideal phase lines in its place, and 73,589 and 19,920 with the driver of 182 transistors (ngspice on copies of the deck, 2026-12-21; the ideal lines were a profiling run only). The whole-filter transients now run at 135 to 155 CPU-seconds per simulated microsecond, and at 223 (step) and 174 (startup) at ff_cold, against 190 to 210 in the previous CI run. The trapezoidal rule beat gear (154 against 179 CPU-seconds on the same 1.3 us), and a larger Newton iteration limit (itl4 of 20 and 50) changed neither the iterations nor the time points.
+| bench | runs | CPU-seconds |
+|---|---|---|
+| step, whole filter | 5 corners from the settled standby state (3.46 us) and the cold start at tt (3.55 us) | 5,463 (811 at ss_hot to 1,131 at ff_cold, 959 for the cold start) |
+| step, sequencer as standard cells | tt, 1.955 us | 488 |
+| step, model block runs | 5 corners | 499 |
+| startup | 5 corners, 4.55 us | 5,119 (919 at ss_hot to 1,284 at ff_cold) |
+| startup | 6 samples at tt, 2.15 us | 2,633 |
+| model | 5 corners, the gm-cell block run (one period of the 100 kHz tone, 10.5 us) and two rotor runs | 506 (92 to 110 a corner) |
+| flow | the stock OpenROAD flow on the sequencer, two cores | about 105 in the flow's own steps |
+| reject, faults, block benches, noise, logic, pytest, installs and the rotor configuration | | about 4,400, the remainder |
 
-The remaining 1,722 CPU-seconds over the target are about a fifth of the whole-filter simulation, and none of the ways tried that keep every figure reaches them. The startup bench needs its 2.4 us of loop-gain tones at every corner, because series and shunt injection are both needed at the break point, and the six mismatch samples need their 2.15 us cold start each. Looser tolerances would cut the time points, but against the default tolerances the decks' own already move gain_match_db by more than a tenth of its margin (see Simulator tolerances). A driver with fewer internal edges per phase change, or one that keeps its edges together, is where the next saving would come from.
+What this work added costs about 2,100 CPU-seconds: the model bench and its fault run at every corner (about 1,000), the model's block runs in the step bench (499), the sequencer (488) and the flow. The gm-cell block run is most of the model's share, 2000 switched phases through the bias block, and at reltol 2e-3 or with 0.2 ns edges its HD3 moved by 15 and 7 dB, more than a tenth of the row's margin (design failures, gm block run too slow). The sequencer run is 391 clock cycles of about 900 transistors, because the power window lies after the 192-cycle hold. The whole-filter transients remain about 70 % of the total.
 
 Tools
 -----
 
-The project needs these tools on the machine, where CI finds them: the sign-off command `signoff`, ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog 13, Magic, Netgen and KLayout (for the drawn core), and the SKY130 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`. Python packages are listed in `requirements.txt`, and `.ci/run` installs them into `build/venv`. The layout script runs with `$PYTHON_EXE` where it is set, and otherwise with the `klayout` package of the venv.
+The project needs these tools on the machine, where CI finds them: the sign-off command `signoff`, ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog 13, Yosys with read_slang built in, OpenROAD-flow-scripts under `$FLOW_HOME` (for the sequencer's flow), Magic, Netgen and KLayout (for the drawn core), and the SKY130 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`. Python packages are listed in `requirements.txt`, and `.ci/run` installs them into `build/venv`. The layout script runs with `$PYTHON_EXE` where it is set, and otherwise with the `klayout` package of the venv.
 
 Use
 ---
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer and the rotor layout, runs the whole filter at typical (step, startup, reject and noise benches) and prints their rows, and exits non-zero while a row has no figure (model_agreement, until the model exists) |
+| `make` | builds the sequencer and the rotor layout, runs the whole filter at typical (step, startup, reject and noise benches) and prints their rows, and exits non-zero if a row has no figure |
 | `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/` |
 | `make layout`, `make picture` | draws the rotor core into `build/layout/`, and its picture into `doc/` |
 | `make accuracy` | reruns step and startup at looser and tighter tolerances and prints the moves |
-| `make linearity`, `make crossed` | the design runs outside CI described above |
+| `make linearity`, `make crossed`, `make tone` | the design runs outside CI described above |
 | `signoff sim signoff/crlpf.toml BENCH --corner tt` | runs one bench at one corner while designing; the block benches are gm, phases and rotor_cr |
 
 `make test` is the test command, and `.ci/run` calls it after installing what it needs.
