@@ -52,11 +52,14 @@ def step_from_data(data, vdd, step_time, record, nodes):
     return figures
 
 
+def _power_window_start(step_time):
+    return step_time - POWER_ROTATIONS * ROTATION * stages.PHASE_SECONDS
+
+
 def supply_power(data, vdd, step_time):
     """Mean power from the vdd source in mW over the 20 rotations before step_time."""
     time = vector(data, "time")
-    start = step_time - POWER_ROTATIONS * ROTATION * stages.PHASE_SECONDS
-    power = 1e3 * vdd * stages.window_mean(time, -vector(data, "i(vdd)"), start, step_time)
+    power = 1e3 * vdd * stages.window_mean(time, -vector(data, "i(vdd)"), _power_window_start(step_time), step_time)
     if power <= 0:
         raise MeasurementError(f"the vdd source delivers no power ({power:.4g} mW)")
     return power
@@ -69,9 +72,8 @@ def check_ring(data, vdd, step_time):
     further round the ring at every clock edge.
     """
     time = vector(data, "time")
-    start = step_time - POWER_ROTATIONS * ROTATION * stages.PHASE_SECONDS
     edges = _phase_ends(data, vdd)
-    middles = edges[(edges >= start) & (edges < step_time)] + stages.PHASE_SECONDS / 2
+    middles = edges[(edges >= _power_window_start(step_time)) & (edges < step_time)] + stages.PHASE_SECONDS / 2
     if len(middles) < POWER_ROTATIONS * ROTATION - 1:
         raise MeasurementError(f"only {len(middles)} clock edges in the power window")
     high = np.array([stages.sample(time, vector(data, name), middles) > vdd / 2 for name in RING])
